@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+# Tests of the noise figure estimate
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+source [file join $here .. benches noise.tcl]
+set cases [file join $here cases]
+
+set ports {rport_*}
+set front {n.xrx.xlm.xm1.*}
+set lna [noise::read_report [file join $cases noise_lna.txt]]
+set if_report [noise::read_report [file join $cases noise_if.txt]]
+set bb_hi [noise::read_report [file join $cases noise_bb_hi.txt]]
+set bb_lo [noise::read_report [file join $cases noise_bb_lo.txt]]
+
+puts "test_noise: arithmetic on synthetic reports"
+harness::check "three terms of a known receiver" {
+    set result [noise::estimate $lna $if_report [list $bb_hi] 10.0 {20.0} 100.0 290.0 $ports $front]
+    harness::near [dict get $result f_lna] 1.5 0.002 f_lna
+    harness::near [dict get $result term_if] 0.5 0.002 term_if
+    harness::near [dict get $result term_bb] 0.2 0.002 term_bb
+    harness::close_to [dict get $result nf_db] [expr {10*log10(2.2)}] 0.01 nf_db
+}
+harness::check "a device's own parts are not counted twice" {
+    set totals [noise::device_totals $lna]
+    if {[dict exists $totals n.xrx.xlm.xm1.nsg13_lv_nmos_idid]} {
+        error "a part was taken as a device"
+    }
+}
+harness::check "a halved IF gain quadruples the IF term" {
+    set result [noise::estimate $lna $if_report [list $bb_hi] 5.0 {20.0} 100.0 290.0 $ports $front]
+    harness::near [dict get $result term_if] 2.0 0.002 term_if
+}
+harness::check "the worse baseband output is taken in both orders" {
+    set result [noise::estimate $lna $if_report [list $bb_hi $bb_lo] 10.0 {20.0 20.0} 100.0 290.0 $ports $front]
+    harness::near [dict get $result term_bb] 0.2 0.002 "I worse"
+    set result [noise::estimate $lna $if_report [list $bb_lo $bb_hi] 10.0 {20.0 20.0} 100.0 290.0 $ports $front]
+    harness::near [dict get $result term_bb] 0.2 0.002 "Q worse"
+}
+harness::check "the source density follows T0, not the circuit" {
+    set result [noise::estimate $lna $if_report [list $bb_hi] 10.0 {20.0} 100.0 358.15 $ports $front]
+    harness::near [dict get $result term_if] [expr {0.5 * 290.0 / 358.15}] 0.002 term_if
+}
+
+puts "test_noise: broken inputs"
+harness::check "a missing report fails" {
+    harness::raises "*no report*" {noise::read_report [file join $cases absent.txt]}
+}
+harness::check "a garbled report fails" {
+    harness::raises "*not 'name = number'*" {noise::read_report [file join $cases noise_garbled.txt]}
+}
+harness::check "totals that miss the spectrum fail" {
+    harness::raises "*against a spectrum*" {noise::device_totals [noise::read_report [file join $cases noise_bad_sum.txt]]}
+}
+harness::check "no port resistor fails" {
+    harness::raises "*no port resistor*" {
+        noise::estimate $lna $if_report [list $bb_hi] 10.0 {20.0} 100.0 290.0 {rsource_*} $front
+    }
+}
+harness::check "a zero or missing gain fails" {
+    harness::raises "*positive*" {noise::estimate $lna $if_report [list $bb_hi] 0.0 {20.0} 100.0 290.0 $ports $front}
+    harness::raises "*needs its gain*" {noise::estimate $lna $if_report [list $bb_hi] 10.0 {} 100.0 290.0 $ports $front}
+}
+
+puts "test_noise: ngspice resistor network at two temperatures"
+if {[auto_execok ngspice] eq ""} {
+    harness::check "ngspice is installed" {error "ngspice not found"}
+} else {
+    foreach celsius {85 -20} {
+        harness::check "divider at $celsius C reads its known F" {
+            set folder [file join [pwd] build tests nf_divider_$celsius]
+            file delete -force $folder
+            file mkdir $folder
+            set deck [file join $folder deck.sp]
+            set channel [open [file join $cases nf_divider.sp] r]
+            set text [read $channel]
+            close $channel
+            set channel [open $deck w]
+            puts $channel [string map [list ".options sparse" ".options sparse\n.temp $celsius"] $text]
+            close $channel
+            set previous [pwd]
+            cd $folder
+            set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+            cd $previous
+            if {$failed} {
+                error "ngspice failed: $message"
+            }
+            set totals [noise::device_totals [noise::read_report [file join $folder nf_divider.txt]]]
+            lassign [noise::group_power $totals {rport}] port_power count
+            lassign [noise::group_power $totals {rport rload rbias rterm}] all_power count
+            set kelvin [expr {$celsius + 273.15}]
+            harness::near [expr {$all_power / $port_power}] [expr {1.0 + (50.0/50.0 + 50.0/50e3) * $kelvin / 290.0}] 0.005 F
+        }
+    }
+}
+
+exit [harness::summary test_noise]
