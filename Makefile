@@ -5,8 +5,9 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_mixer lo_buffer div2 if_mixer bb_amp bias
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test signoff pending clean
+.PHONY: all netlists unit sim signoff pending test clean
 
 all: netlists
 
@@ -19,6 +20,31 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Tests of the measurement code
+unit:
+	tclsh tests/all.tcl
+
+# Receiver at the typical corner
+sim: netlists
+	signoff sim signoff/ferit.toml rx --corner tt
+	@cat build/signoff/ferit.sim.rx/spec/table.md
+
+# Every configuration, whole
+signoff: netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff: running $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending, what is not met or not built yet:"
+	@cat signoff/pending
+
+test: unit signoff
 
 clean:
 	rm -rf build

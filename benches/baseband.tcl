@@ -4,36 +4,9 @@ source [file join [file dirname [info script]] fourier.tcl]
 
 namespace eval baseband {}
 
-# Read the window file that a deck writes: one "key value..." line each
+# Read the window file that a deck writes
 proc baseband::read_windows {path} {
-    if {![file exists $path]} {
-        error "baseband: no window file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-
-    set windows [dict create]
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set key [lindex $fields 0]
-        set values [lrange $fields 1 end]
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "baseband: '$line' in $path is not a key and numbers"
-            }
-        }
-        dict set windows $key $values
-    }
-    foreach key {wanted v_avail f_bb} {
-        if {![dict exists $windows $key]} {
-            error "baseband: $path has no '$key' line"
-        }
-    }
-    return $windows
+    return [fourier::read_keys $path {wanted v_avail f_bb}]
 }
 
 # Amplitude and phase of the I and Q outputs over one window
@@ -90,13 +63,4 @@ proc baseband::analyse {table windows} {
         dict set figures irr_db [fourier::worst_min $rejection]
     }
     return $figures
-}
-
-# Print figures as "name = value"
-proc baseband::report {figures names} {
-    foreach name $names {
-        if {[dict exists $figures $name]} {
-            puts [format "%s = %.4f" $name [dict get $figures $name]]
-        }
-    }
 }

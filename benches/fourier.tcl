@@ -55,6 +55,37 @@ proc fourier::read_table {path} {
     return $table
 }
 
+# Read a "key value..." file that a deck writes, with its required keys
+proc fourier::read_keys {path required} {
+    if {![file exists $path]} {
+        error "fourier: no window file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set keys [dict create]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set values [lrange $fields 1 end]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "fourier: '$line' in $path is not a key and numbers"
+            }
+        }
+        dict set keys [lindex $fields 0] $values
+    }
+    foreach key $required {
+        if {![dict exists $keys $key]} {
+            error "fourier: $path has no '$key' line"
+        }
+    }
+    return $keys
+}
+
 # Return one named column, failing loudly when it is absent
 proc fourier::column {table name} {
     if {![dict exists $table $name]} {

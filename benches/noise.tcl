@@ -131,3 +131,14 @@ proc noise::estimate {lna_report if_report bb_reports a_if a_bb_list rs t0 port_
         nf_db [expr {10.0 * log10($total)}] nf_lna_db [expr {10.0 * log10($f_lna)}] \
         front_devices $front_count]
 }
+
+# Replace the estimate by a failing figure when the divider was not at rest
+#
+# With the divider at its trip point every IF switch is half on, and .noise
+# would measure a metastable circuit.
+proc noise::gated {nf_db rest_ok} {
+    if {$rest_ok != 1} {
+        return 99.0
+    }
+    return $nf_db
+}

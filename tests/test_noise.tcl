@@ -42,6 +42,11 @@ harness::check "the source density follows T0, not the circuit" {
     harness::near [dict get $result term_if] [expr {0.5 * 290.0 / 358.15}] 0.002 term_if
 }
 
+harness::check "a divider not at rest gives a failing figure" {
+    harness::close_to [noise::gated 4.2 1] 4.2 0 "at rest"
+    harness::close_to [noise::gated 4.2 0] 99.0 0 "not at rest"
+}
+
 puts "test_noise: broken inputs"
 harness::check "a missing report fails" {
     harness::raises "*no report*" {noise::read_report [file join $cases absent.txt]}

@@ -1,0 +1,114 @@
+div2 start-up from an idle LO
+* supplies, one per cell
+Vdd vdd 0 pwl(0 0 1n {vdd})
+Vlo vdd vlo 0
+Vdiv vdd vdiv 0
+Iib vlo ib 20u
+
+* LO1 parked at its first level (the AC coupling lets it decay), then a 1.6 GHz square wave, 40 ps 10-90 edges, 50 ohm per side
+Vsp sp 0 pwl(0 0.3 262.5p 0.3 312.5p -0.3 575p -0.3 625p 0.3) r=0 td=30n
+Vsn sn 0 pwl(0 -0.3 262.5p -0.3 312.5p 0.3 575p 0.3 625p -0.3) r=0 td=30n
+Rsp sp lo_in_p 50
+Rsn sn lo_in_n 50
+
+* blocks and their loads
+xbuf vlo 0 ib lo_in_p lo_in_n lo_p lo_n lo_buffer
+xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xdiv vdiv 0 lo_p lo_n i_p i_n q_p q_n div2
+xlip i_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
+xlin i_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
+xlqp q_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
+xlqn q_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
+
+.options method=gear reltol=1e-4
+.control
+save i_p i_n q_p q_n vdd i(Vlo) i(Vdiv)
+tran 2p 60n 0 10p
+let t0 = 30n
+let tstop = 60n
+meas tran vs find v(vdd) at=5n
+
+* rest levels at the end of the idle time
+meas tran vip find v(i_p) at=$&t0
+meas tran vin find v(i_n) at=$&t0
+meas tran vqp find v(q_p) at=$&t0
+meas tran vqn find v(q_n) at=$&t0
+let rest = vector(4)
+let rest[0] = vip
+let rest[1] = vin
+let rest[2] = vqp
+let rest[3] = vqn
+let high = rest gt vs / 2
+let dev = high * (vs - rest) + (1 - high) * rest
+let worst = vecmax(dev)
+let rest_ok = worst lt 0.1 * vs
+echo "rest_ok = $&rest_ok"
+echo "rest_worst_v = $&worst"
+
+* idle supply current of each cell, last 5 ns before the LO starts
+let t1 = t0 - 5n
+meas tran ilo avg i(Vlo) from=$&t1 to=$&t0
+meas tran idiv avg i(Vdiv) from=$&t1 to=$&t0
+let idle_lo_ma = -ilo * 1e3
+let idle_div_ma = -idiv * 1e3
+echo "idle_lo_buffer_ma = $&idle_lo_ma"
+echo "idle_div2_ma = $&idle_div_ma"
+
+* period by period after the LO starts: rising I crossings, Q spacing, rail-to-rail swing
+let di = v(i_p) - v(i_n)
+let dq = v(q_p) - v(q_n)
+let tlast = t0
+let settle = -1
+let k = 1
+let bad = 0
+while k < 40
+  meas tran ta when di=0 rise=k from=$&t0
+  let k1 = k + 1
+  meas tran tb when di=0 rise=$&k1 from=$&t0
+  if tb gt tstop - 1p
+    break
+  end
+  let period = tb - ta
+  meas tran tq when dq=0 cross=1 from=$&ta
+  let lag = (tq - ta) / period * 360
+  let quad = abs(lag - 90) lt 5
+  if lag gt 180
+    let quad = abs(lag - 270) lt 5
+  end
+  meas tran hi1 min v(i_p) from=$&ta to=$&tb
+  meas tran hi2 max v(i_p) from=$&ta to=$&tb
+  meas tran hq1 min v(q_p) from=$&ta to=$&tb
+  meas tran hq2 max v(q_p) from=$&ta to=$&tb
+  meas tran hn1 min v(i_n) from=$&ta to=$&tb
+  meas tran hn2 max v(i_n) from=$&ta to=$&tb
+  meas tran hm1 min v(q_n) from=$&ta to=$&tb
+  meas tran hm2 max v(q_n) from=$&ta to=$&tb
+  let low = vector(4)
+  let low[0] = hi1
+  let low[1] = hq1
+  let low[2] = hn1
+  let low[3] = hm1
+  let top = vector(4)
+  let top[0] = hi2
+  let top[1] = hq2
+  let top[2] = hn2
+  let top[3] = hm2
+  let rails = (vecmax(low) lt 0.1 * vs) & (vecmin(top) gt 0.9 * vs)
+  let freq = abs(period - 1.25n) lt 25p
+  if quad & rails & freq
+    if settle lt 0
+      let settle = ta - t0
+    end
+  else
+    let settle = -1
+  end
+  let k = k + 1
+end
+let settle_ns = settle * 1e9
+if settle lt 0
+  let settle_ns = 1000
+end
+echo "settle_ns = $&settle_ns"
+.endc
+.end

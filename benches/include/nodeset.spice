@@ -1,0 +1,1 @@
+* FERIT transient starting state

@@ -1,0 +1,54 @@
+* FERIT startup: supply ramp with the LO idle, then the LO starts
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/ferit_rx.spice
+
+.param f_lo=1.6e9 t_ramp=1u t_lo=3u t_run=45n
+.param t_stop={t_lo+t_run}
+.csparam t_ramp={t_ramp} t_lo={t_lo} t_stop={t_stop} f_lo={f_lo} vdd_v={vdd}
+
+* Supply and reference ramp together
+Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+Iref vdd iref pwl(0 0 {t_ramp} 10u)
+
+* RF port terminated, no tone
+Rport_p rf_p 0 50
+Rport_n rf_n 0 50
+
+* LO1 idle at its low level until t_lo
+Vlo_p elo_p 0 pulse(-0.3 0.3 {t_lo} 50p 50p {0.5/f_lo-50p} {1/f_lo})
+Vlo_n elo_n 0 pulse(-0.3 0.3 {t_lo+0.5/f_lo} 50p 50p {0.5/f_lo-50p} {1/f_lo})
+Rlo_p elo_p lo_in_p 50
+Rlo_n elo_n lo_in_n 50
+
+* Output loads
+Rload_ip out_ip 0 10k
+Cload_ip out_ip 0 1p
+Rload_in out_in 0 10k
+Cload_in out_in 0 1p
+Rload_qp out_qp 0 10k
+Cload_qp out_qp 0 1p
+Rload_qn out_qn 0 10k
+Cload_qn out_qn 0 1p
+
+xrx vdd 0 iref rf_p rf_n lo_in_p lo_in_n out_ip out_in out_qp out_qn ferit_rx
+
+.options method=gear reltol=1e-4
+
+.control
+save vdd#branch xrx.i_p xrx.i_n xrx.q_p xrx.q_n
+tran 1n $&t_stop 0 uic
+
+set wr_singlescale
+set wr_vecnames
+let idd = -vdd#branch
+let i_p = v(xrx.i_p)
+let i_n = v(xrx.i_n)
+let q_p = v(xrx.q_p)
+let q_n = v(xrx.q_n)
+wrdata startup.dat idd i_p i_n q_p q_n
+echo "ramp_end $&t_ramp" > startup.win
+echo "lo_start $&t_lo" >> startup.win
+echo "vdd $&vdd_v" >> startup.win
+echo "f_lo $&f_lo" >> startup.win
+.endc
+.end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had no part in it, each
+working concrete cases by hand at the worst corner. The table keeps each fault
+they could show, its severity, the fix that the design carries and the test or
+run that covers it. Rows 10 and 11 come from a second reading of the plan and
+were taken into the first cut of the receiver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A Q 20 gate coil gives an input loop Q near 1.8, so the input network
+       rejects the 792 MHz image by only 4 to 5 dB. A 20 dB trap leaves irr
+       near 25 dB, and a trap strong enough for the rest needs a larger Ls,
+       whose Ct corners swing Re Zin until S11 fails at ff_cold.
+     - blocks irr
+     - The trap carries 26 dB at ss_hot (Rp fT / f_image of 12 kohm or more
+       with cap wcs). irr at ss_hot and S11 at ff_cold are closed together in
+       one corner table, Re Zin is centred near 60 ohm, and more stack current
+       is allowed if both cannot hold.
+     - ``rx`` (irr_db) and ``s11`` (s11_db, f_trap_mhz) at every corner
+   * - 2
+     - cap_cmim moves 10% at the capacitor corners while the coils stay fixed,
+       so the trap sits at 763 MHz at ss_hot and 843 MHz at ff_cold, and the
+       Q 8 IF tank loses about 3 dB at 808 MHz.
+     - erodes irr, cg, nf
+     - Budgets are set at ss_hot and ff_cold. The IF tank is centred near
+       810 MHz, and bb_amp may take more current to hold its noise share.
+     - ``rx``, ``nf`` and ``s11`` at every corner; ``s11`` prints f_tank_mhz
+   * - 3
+     - The coils' series resistance carries the LNA current and lifts each
+       source by about 16 mV, so a replica with its source at vss leaves the
+       stack 18 to 27% short.
+     - erodes cg, irr
+     - The coil model carries its DC resistance, and the replica in
+       lna_mixer has a matching rsil degeneration.
+     - ``rx`` prints stack_ma at every corner
+   * - 4
+     - With the IF switches resting, .noise sees each baseband node through
+       its bias resistors (kilohms) instead of the commutated coupling
+       capacitor, which adds 2 to 6 to F.
+     - blocks nf (artefact)
+     - N_bb is taken with each baseband node terminated by a noiseless
+       1/(2 f_LO C_c) plus the switch resistance, so the bias resistors are
+       counted behind that impedance.
+     - ``nf`` (term_bb); ``tests/test_noise.tcl`` with a resistor network of
+       known noise
+   * - 5
+     - At balance the quad's noise reaches the LNA drains with the weight of
+       the LNA's own drain noise, so F_lna taken there holds the quad, and
+       N_if counts it again.
+     - erodes nf
+     - F_lna sums only the port, gate coils, DC blocks, LNA pair, its bias and
+       the source coils from the per-device report.
+     - ``nf`` (nf_lna_db, term_if); ``tests/test_noise.tcl``
+   * - 6
+     - ngspice gives the port resistors the circuit temperature, so the
+       estimate reads 0.6 dB low at ss_hot.
+     - minor
+     - The port resistors are held at 290 K and the arithmetic uses
+       T0 = 290 K. ngspice 45 gives a resistor with a temp instance parameter
+       the noise of temp + 27 C, so the ports carry temp=-10.15.
+     - ``tests/test_noise.tcl`` runs a divider of known F at 85 and -20 C
+   * - 7
+     - An idle LO leaves the AC-coupled converter at its own trip point, so
+       the divider draws about 0.5 mA at mid-rail and .noise sees every IF
+       switch half on.
+     - blocks startup, voids nf
+     - div2 has a symmetric hysteresis in its converter and rests at the
+       rails. The startup and nf benches check the rest state and print a
+       failing figure otherwise.
+     - ``startup`` (rest_ok) and ``nf`` (div_rest_ok) at every corner
+   * - 8
+     - At 5 CPU-minutes per 400 ns transient, one landing needs 210 to 300
+       CPU-minutes, which does not fit CI on 2 cores.
+     - breaks CI on 2 cores
+     - A budget of 150 CPU-minutes a landing. Transients start from
+       .nodeset values and run one baseband period where the row allows, the
+       startup bench lets the step grow while the LO is idle, and each bench
+       has its minutes.
+     - The CI run; the README records CPU-minutes per bench
+   * - 9
+     - A 40 ps bench clock on div2 gives a 47 ps edge against about 115 ps
+       from the real lo_buffer, which hides how the converter's offset turns
+       into duty-cycle error.
+     - hides an iq_phase miss
+     - The iq bench runs the whole receiver, so div2 is clocked by the real
+       lo_buffer under its real load, with mismatch in every device.
+     - ``iq`` in 20 samples at ss_cold and ss_hot
+   * - 10
+     - Above its resonance the trap is capacitive, and capacitive source
+       degeneration gives the LNA a negative input resistance between the
+       trap and the band (about -120 ohm at 1.8 GHz by hand). A reflective
+       antenna filter there could make the input oscillate, and a broadband
+       50 ohm bench hides it.
+     - blocks stability
+     - The stab bench takes the real part of the input impedance per side
+       from 0.5 to 3 GHz in differential and common mode. A positive real
+       part means that no passive source of any reactance can oscillate with
+       the input.
+     - ``stab`` (the project's own row stab) at every corner
+   * - 11
+     - A converter biased through feedback resistors parks its AC-coupled
+       inputs at the rails when the LO is idle, so a starting LO may not cross
+       the trip point for 100 ns or more, while the settling figure still
+       passes.
+     - hides a startup miss
+     - The converter inputs are biased from a fixed reference, and startup
+       prints a failing figure unless, from 20 ns after the LO starts, every
+       divider output swings rail to rail at 800 MHz with I and Q 90 degrees
+       apart.
+     - ``startup`` (quadrature_ok) at every corner; ``tests/test_startup.tcl``
