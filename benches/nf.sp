@@ -27,7 +27,7 @@ Cterm_qp term_qp 0 10n
 Rterm_qn xrx.bbq_n term_qn 1e12 noisy=0
 Cterm_qn term_qn 0 10n
 
-.options sparse method=gear reltol=1e-4
+.options sparse reltol=1e-3
 
 .control
 save xrx.if_p xrx.if_n out_ip out_in out_qp out_qn
@@ -47,29 +47,28 @@ echo "f_bb $&f_bb" >> nf.win
 echo "rs 100" >> nf.win
 echo "t0 290" >> nf.win
 
-* Idle LO, divider resting at the rails
+* Idle LO, divider resting at the rails, every node saved again
+delete all
 alter @vlo_p[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 alter @vlo_n[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 op
 let rest = 0
 foreach node xrx.i_p xrx.i_n xrx.q_p xrx.q_n
   let level = v($node) / vdd_v
-  if level > 0.1 & level < 0.9
+  if level gt 0.1 and level lt 0.9
     let rest = rest + 1
   end
 end
-let div_rest_ok = rest < 0.5
+let div_rest_ok = rest lt 0.5
 echo "div_rest_ok = $&div_rest_ok"
 echo "div_rest_ok $&div_rest_ok" >> nf.win
 
 * Front end at the LNA drains, 2.408 GHz
-noise v(xrx.xlm.x_p, xrx.xlm.x_n) vwant_p lin 1 $&f_rf $&f_rf
-setplot noise1
+noise v(xrx.xlm.x_p, xrx.xlm.x_n) vwant_p lin 1 $&f_rf $&f_rf 1
 print all > nf_lna.txt
 
 * IF at 808 MHz
-noise v(xrx.if_p, xrx.if_n) vwant_p lin 1 $&f_if $&f_if
-setplot noise3
+noise v(xrx.if_p, xrx.if_n) vwant_p lin 1 $&f_if $&f_if 1
 print all > nf_if.txt
 
 * Baseband at 8 MHz with the switching termination
@@ -77,11 +76,9 @@ alter @rterm_ip[resistance] = $&r_term
 alter @rterm_in[resistance] = $&r_term
 alter @rterm_qp[resistance] = $&r_term
 alter @rterm_qn[resistance] = $&r_term
-noise v(out_ip, out_in) vwant_p lin 1 $&f_bb $&f_bb
-setplot noise5
+noise v(out_ip, out_in) vwant_p lin 1 $&f_bb $&f_bb 1
 print all > nf_bb_i.txt
-noise v(out_qp, out_qn) vwant_p lin 1 $&f_bb $&f_bb
-setplot noise7
+noise v(out_qp, out_qn) vwant_p lin 1 $&f_bb $&f_bb 1
 print all > nf_bb_q.txt
 .endc
 .end

@@ -6,16 +6,21 @@ source [file join $benches baseband.tcl]
 source [file join $benches startup.tcl]
 source [file join $benches noise.tcl]
 
-# Devices of the front end in the noise estimate: the port, the gate coils,
-# the source and trap coils, and the LNA pair with its DC blocks and bias
+# Devices of the front end in the noise estimate: the port, the gate, source
+# and trap coils, and in lna_mixer the DC blocks (C1, C2), gate bias (R1, R2),
+# LNA pair (M1, M2), replica (M3, M8, R3, C3), input damping (R8, C10, C11)
+# and trap capacitors with their common-mode resistor (C4, C5, R9)
 set port_patterns {rport_p rport_n}
 set front_patterns {
     r.xrx.xlg_*
     r.xrx.xls_*
     r.xrx.xlt_*
-    *.xrx.xlm.xm_lna*
-    *.xrx.xlm.xr_lna*
-    *.xrx.xlm.xc_lna*
+    *.xrx.xlm.xc1.* *.xrx.xlm.xc2.*
+    *.xrx.xlm.xr1.* *.xrx.xlm.xr2.*
+    *.xrx.xlm.xm1.* *.xrx.xlm.xm2.*
+    *.xrx.xlm.xm3.* *.xrx.xlm.xm8.* *.xrx.xlm.xr3.* *.xrx.xlm.xc3.*
+    *.xrx.xlm.xr8.* *.xrx.xlm.xc10.* *.xrx.xlm.xc11.*
+    *.xrx.xlm.xc4.* *.xrx.xlm.xc5.* *.xrx.xlm.xr9.*
 }
 
 # Print named figures of a dict as "name = value"

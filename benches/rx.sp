@@ -14,7 +14,11 @@
 .include $ROOT/benches/include/port.spice
 .include $ROOT/benches/include/nodeset.spice
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at the default reltol: gear at reltol=1e-3 read
+* conversion gain 0.8 dB low (numerical damping of the Q 8 tanks), while
+* trapezoidal at 1e-3 agrees with gear at 1e-4 within 0.1 dB in a third of
+* the time.
+.options reltol=1e-3
 
 .control
 save out_ip out_in out_qp out_qn xrx.t_p xrx.t_n vdd#branch

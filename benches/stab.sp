@@ -14,6 +14,9 @@ let re_dm = real(z_dm)
 meas ac re_zin_dm_min_ohm min re_dm
 meas ac f_dm_min min_at re_dm
 let f_dm_min_mhz = f_dm_min / 1e6
+echo "re_zin_dm_min_ohm = $&re_zin_dm_min_ohm"
+echo "f_dm_min_mhz = $&f_dm_min_mhz"
+set dm_plot = $curplot
 
 * Common mode
 alter vrf_n acphase=0
@@ -26,14 +29,13 @@ let f_cm_min_mhz = f_cm_min / 1e6
 
 * A passive source of any reactance cannot make a negative-resistance loop
 * oscillate while the real part stays positive in both modes
-let re_zin_min_ohm = re_zin_dm_min_ohm
-if re_zin_cm_min_ohm < re_zin_dm_min_ohm
-  let re_zin_min_ohm = re_zin_cm_min_ohm
-end
-echo "re_zin_min_ohm = $&re_zin_min_ohm"
-echo "re_zin_dm_min_ohm = $&re_zin_dm_min_ohm"
-echo "f_dm_min_mhz = $&f_dm_min_mhz"
 echo "re_zin_cm_min_ohm = $&re_zin_cm_min_ohm"
 echo "f_cm_min_mhz = $&f_cm_min_mhz"
+let re_zin_min_ohm = re_zin_cm_min_ohm
+let re_dm_low = {$dm_plot}.re_zin_dm_min_ohm
+if re_dm_low < re_zin_cm_min_ohm
+  let re_zin_min_ohm = re_dm_low
+end
+echo "re_zin_min_ohm = $&re_zin_min_ohm"
 .endc
 .end

@@ -32,7 +32,11 @@ Cload_qn out_qn 0 1p
 
 xrx vdd 0 iref rf_p rf_n lo_in_p lo_in_n out_ip out_in out_qp out_qn ferit_rx
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at the default reltol: gear at reltol=1e-3 read
+* conversion gain 0.8 dB low (numerical damping of the Q 8 tanks), while
+* trapezoidal at 1e-3 agrees with gear at 1e-4 within 0.1 dB in a third of
+* the time.
+.options reltol=1e-3
 
 .control
 save vdd#branch xrx.i_p xrx.i_n xrx.q_p xrx.q_n

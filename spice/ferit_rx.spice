@@ -1,7 +1,7 @@
 * FERIT receiver
 
 * Coils outside the drawn core
-.param lg_gate=4.0n ls_source=2.0n lt_trap=11n lif_half=6n kif=0.5
+.param lg_gate=15n ls_source=5.45n lt_trap=40n lif_half={7.88n/1.5} kif=0.5
 .param q_gate=20 q_source=8 q_trap=8 q_if=8
 .param f_band=2.4e9 f_if=0.81e9 f_image=0.8e9
 

@@ -5,9 +5,12 @@ Vlo vdd vlo 0
 Vdiv vdd vdiv 0
 Iib vlo ib 20u
 
-* LO1 parked at its first level (the AC coupling lets it decay), then a 1.6 GHz square wave, 40 ps 10-90 edges, 50 ohm per side
-Vsp sp 0 pwl(0 0.3 262.5p 0.3 312.5p -0.3 575p -0.3 625p 0.3) r=0 td=30n
-Vsn sn 0 pwl(0 -0.3 262.5p -0.3 312.5p 0.3 575p 0.3 625p -0.3) r=0 td=30n
+* LO1 driver parked at one level for the first 10 ns of power-up, idle at 0 V
+* from 20 ns, then a 1.6 GHz square wave from 50 ns, 40 ps 10-90 edges, 50 ohm per side
+Vpp sp0 0 pwl(0 0.3 10n 0.3 20n 0)
+Vpn sn0 0 pwl(0 -0.3 10n -0.3 20n 0)
+Vsp sp sp0 pwl(0 0 25p 0.3 287.5p 0.3 337.5p -0.3 600p -0.3 650p 0.3) r=25p td=50n
+Vsn sn sn0 pwl(0 0 25p -0.3 287.5p -0.3 337.5p 0.3 600p 0.3 650p -0.3) r=25p td=50n
 Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
@@ -24,16 +27,16 @@ xlqn q_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 .options method=gear reltol=1e-4
 .control
 save i_p i_n q_p q_n vdd i(Vlo) i(Vdiv)
-tran 2p 60n 0 10p
-let t0 = 30n
-let tstop = 60n
-meas tran vs find v(vdd) at=5n
+tran 20p 80n
+let t0 = 50n
+let tstop = 80n
+meas tran vs find v(vdd) at=5n > /dev/null
 
 * rest levels at the end of the idle time
-meas tran vip find v(i_p) at=$&t0
-meas tran vin find v(i_n) at=$&t0
-meas tran vqp find v(q_p) at=$&t0
-meas tran vqn find v(q_n) at=$&t0
+meas tran vip find v(i_p) at=$&t0 > /dev/null
+meas tran vin find v(i_n) at=$&t0 > /dev/null
+meas tran vqp find v(q_p) at=$&t0 > /dev/null
+meas tran vqn find v(q_n) at=$&t0 > /dev/null
 let rest = vector(4)
 let rest[0] = vip
 let rest[1] = vin
@@ -48,10 +51,10 @@ echo "rest_worst_v = $&worst"
 
 * idle supply current of each cell, last 5 ns before the LO starts
 let t1 = t0 - 5n
-meas tran ilo avg i(Vlo) from=$&t1 to=$&t0
-meas tran idiv avg i(Vdiv) from=$&t1 to=$&t0
-let idle_lo_ma = -ilo * 1e3
-let idle_div_ma = -idiv * 1e3
+meas tran ilo avg i(Vlo) from=$&t1 to=$&t0 > /dev/null
+meas tran idiv avg i(Vdiv) from=$&t1 to=$&t0 > /dev/null
+let idle_lo_ma = ilo * 1e3
+let idle_div_ma = idiv * 1e3
 echo "idle_lo_buffer_ma = $&idle_lo_ma"
 echo "idle_div2_ma = $&idle_div_ma"
 
@@ -62,28 +65,25 @@ let tlast = t0
 let settle = -1
 let k = 1
 let bad = 0
-while k < 40
-  meas tran ta when di=0 rise=k from=$&t0
+while k le 21
+  meas tran ta when di=0 rise=k from=$&t0 > /dev/null
   let k1 = k + 1
-  meas tran tb when di=0 rise=$&k1 from=$&t0
-  if tb gt tstop - 1p
-    break
-  end
+  meas tran tb when di=0 rise=$&k1 from=$&t0 > /dev/null
   let period = tb - ta
-  meas tran tq when dq=0 cross=1 from=$&ta
+  meas tran tq when dq=0 cross=1 from=$&ta > /dev/null
   let lag = (tq - ta) / period * 360
   let quad = abs(lag - 90) lt 5
   if lag gt 180
     let quad = abs(lag - 270) lt 5
   end
-  meas tran hi1 min v(i_p) from=$&ta to=$&tb
-  meas tran hi2 max v(i_p) from=$&ta to=$&tb
-  meas tran hq1 min v(q_p) from=$&ta to=$&tb
-  meas tran hq2 max v(q_p) from=$&ta to=$&tb
-  meas tran hn1 min v(i_n) from=$&ta to=$&tb
-  meas tran hn2 max v(i_n) from=$&ta to=$&tb
-  meas tran hm1 min v(q_n) from=$&ta to=$&tb
-  meas tran hm2 max v(q_n) from=$&ta to=$&tb
+  meas tran hi1 min v(i_p) from=$&ta to=$&tb > /dev/null
+  meas tran hi2 max v(i_p) from=$&ta to=$&tb > /dev/null
+  meas tran hq1 min v(q_p) from=$&ta to=$&tb > /dev/null
+  meas tran hq2 max v(q_p) from=$&ta to=$&tb > /dev/null
+  meas tran hn1 min v(i_n) from=$&ta to=$&tb > /dev/null
+  meas tran hn2 max v(i_n) from=$&ta to=$&tb > /dev/null
+  meas tran hm1 min v(q_n) from=$&ta to=$&tb > /dev/null
+  meas tran hm2 max v(q_n) from=$&ta to=$&tb > /dev/null
   let low = vector(4)
   let low[0] = hi1
   let low[1] = hq1

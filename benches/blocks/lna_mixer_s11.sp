@@ -23,21 +23,23 @@ vsensen sense_n t_n 0
 xenv vdd vdd rf_pin_p rf_pin_n lo_p lo_n if_p if_n ib s_p s_n t_p t_n sense_p sense_n lna_mixer_env
 
 .control
-ac lin 401 0.5e9 3e9
+ac lin 321 2.40e9 2.48e9
 let s11 = 2*(v(rf_pin_p)-v(rf_pin_n)) - 1
 let s11db = db(s11)
-meas ac s11_db max s11db from=2.40e9 to=2.48e9
-let ztrap = v(t_p)/i(vsensep)
-let ztrap_mag = mag(ztrap)
-meas ac f_trap max_at ztrap_mag from=0.5e9 to=1.5e9
-let f_trap_mhz = f_trap/1e6
+meas ac s11_db max s11db
 echo "s11_db = $&s11_db"
+
+* trap resonance, from the impedance below the source coil
+ac lin 801 0.6e9 1.0e9
+let ztrap = mag(v(t_p)/i(vsensep))
+meas ac f_trap max_at ztrap
+let f_trap_mhz = f_trap/1e6
 echo "f_trap_mhz = $&f_trap_mhz"
 
 alter vrfp acmag=0
 alter vrfn acmag=0
 alter iif acmag=1
-ac lin 401 0.5e9 1.2e9
+ac lin 801 0.6e9 1.0e9
 let zif = mag(v(if_p)-v(if_n))
 meas ac f_tank max_at zif
 let f_tank_mhz = f_tank/1e6

@@ -1,0 +1,99 @@
+v {xschem version=3.4.5 file_version=1.2}
+
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {reference diode, L 4u: output resistance holds 10 uA within 3% from 0.4 to 0.8 V} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mbbi l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=ib_bbi}
+C {lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {1:1, 10 uA sunk, separate from Mbbq for I/Q balance} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mbbq l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 370 0 0 {name=l13 sig_type=std_logic lab=ib_bbq}
+C {lab_pin.sym} 20 430 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {1:1, 10 uA sunk} 40 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mfeed l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 570 0 0 {name=l19 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 630 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 600 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {1:1, 10 uA into the pMOS diode} 40 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mpref l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 30 0 0 {name=l25 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 -30 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l27 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {pMOS diode, W/L 2: Vdsat near 0.2 V for headroom into 0.7 V loads at 1.08 V} 840 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=Mlna l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 230 0 0 {name=l31 sig_type=std_logic lab=ib_lna}
+C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 200 0 0 {name=l33 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 200 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {1:2, 20 uA sourced} 840 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=Mlo l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 430 0 0 {name=l37 sig_type=std_logic lab=ib_lo}
+C {lab_pin.sym} 820 370 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 400 0 0 {name=l39 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {1:2, 20 uA sourced} 840 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Mvb l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 630 0 0 {name=l43 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 820 570 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=l45 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 600 0 0 {name=l46 sig_type=std_logic lab=vdd}
+T {1:1, 10 uA into Rvb} 840 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rvb w=0.5u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l49 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1600 30 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {25k at 10 uA gives vb 0.25 V} 1620 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=Cvb model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 0 {name=l53 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1600 230 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {2 pF: bypasses vb, corner near 3 MHz} 1620 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=Cng model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l57 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1600 430 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {1 pF: filters the nMOS gate line} 1620 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cpg model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l61 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1600 630 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {1 pF: filters the pMOS gate line} 1620 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=Cw_iref model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 -30 0 0 {name=l65 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2200 30 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {wire load estimate, gate line} 2220 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 200 0 0 {name=Cw_pgate model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 170 0 0 {name=l69 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2200 230 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {wire load estimate, gate line} 2220 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=Cw_vb model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 370 0 0 {name=l73 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2200 430 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {wire load estimate, gate line} 2220 390 0 0 0.2 0.2 {}
+C {iopin.sym} -400 0 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p_iref lab=iref}
+C {iopin.sym} -400 120 0 0 {name=p_ib_lna lab=ib_lna}
+C {iopin.sym} -400 160 0 0 {name=p_ib_lo lab=ib_lo}
+C {iopin.sym} -400 200 0 0 {name=p_ib_bbi lab=ib_bbi}
+C {iopin.sym} -400 240 0 0 {name=p_ib_bbq lab=ib_bbq}
+C {iopin.sym} -400 280 0 0 {name=p_vb lab=vb}

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 100 {}
+T {@symname} -50 105 0 0 0.25 0.25 {}
+T {@name} -50 -30 0 0 0.25 0.25 {}
+L 7 -80 10 -60 10 {}
+T {vss} -55 4 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+T {if_p} -55 24 0 0 0.2 0.2 {}
+L 7 -80 50 -60 50 {}
+T {if_n} -55 44 0 0 0.2 0.2 {}
+L 7 -80 70 -60 70 {}
+T {lo_p} -55 64 0 0 0.2 0.2 {}
+L 7 60 10 80 10 {}
+T {lo_n} 55 4 0 1 0.2 0.2 {}
+L 7 60 30 80 30 {}
+T {vb} 55 24 0 1 0.2 0.2 {}
+L 7 60 50 80 50 {}
+T {bb_p} 55 44 0 1 0.2 0.2 {}
+L 7 60 70 80 70 {}
+T {bb_n} 55 64 0 1 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=vss dir=inout}
+B 5 -82.5 27.5 -77.5 32.5 {name=if_p dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=if_n dir=inout}
+B 5 -82.5 67.5 -77.5 72.5 {name=lo_p dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=lo_n dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=vb dir=inout}
+B 5 77.5 47.5 82.5 52.5 {name=bb_p dir=inout}
+B 5 77.5 67.5 82.5 72.5 {name=bb_n dir=inout}

@@ -1,0 +1,180 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=ib}
+C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=rf_p}
+C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=rf_n}
+C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=s_p}
+C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=s_n}
+C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=t_p}
+C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=t_n}
+C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=lo_p}
+C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=lo_n}
+C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=if_p}
+C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=if_n}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=rf_p}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=g_p}
+T {DC block 3 pF, reactance absorbed in Lg} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -30 0 1 {name=l3 sig_type=std_logic lab=rf_n}
+C {devices/lab_pin.sym} 200 30 0 1 {name=l4 sig_type=std_logic lab=g_n}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l6 sig_type=std_logic lab=g_p}
+T {gate bias, 20 kohm, large against the gate node impedance} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -30 0 1 {name=l7 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 600 30 0 1 {name=l8 sig_type=std_logic lab=g_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=200u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X as=38.4p ad=38.4p ps=231.5u pd=231.5u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=x_p}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=g_p}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=s_p}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {LNA pair, 1.5 mA each at 7.5 uA/um, Cgs resonates with Lg} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M2 l=0.13u w=200u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X as=38.4p ad=38.4p ps=231.5u pd=231.5u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l13 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=g_n}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l15 sig_type=std_logic lab=s_n}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l17 sig_type=std_logic lab=rep_d}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l19 sig_type=std_logic lab=r_rep}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {replica of one LNA finger, 20 uA, sized for 3.0 mA with the LO running} 540 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M8 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l23 sig_type=std_logic lab=rep_d}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {quad switch at 1/37.5 scale, holds the replica drain at the LNA drain level} 540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 500 0 0 {name=R3 w=0.5u l=192.1u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 470 0 1 {name=l25 sig_type=std_logic lab=r_rep}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {75 times the Ls plus Lt series resistance (36 ohm)} 540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 270 0 1 {name=l27 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 800 330 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {bias decoupling} 740 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 670 0 1 {name=l29 sig_type=std_logic lab=t_p}
+C {devices/lab_pin.sym} 0 730 0 1 {name=l30 sig_type=std_logic lab=t_c}
+T {trap Ct 0.94 pF, with Lt 40 nH near 800 MHz, centred between the capacitor corners} -60 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l31 sig_type=std_logic lab=t_n}
+C {devices/lab_pin.sym} 200 730 0 1 {name=l32 sig_type=std_logic lab=t_c}
+C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R9 w=0.5u l=1.67u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 670 0 1 {name=l33 sig_type=std_logic lab=t_c}
+C {devices/lab_pin.sym} 400 730 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {Ct common point, 1 kohm opens the trap in common mode only} 340 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C10 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l35 sig_type=std_logic lab=g_p}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l36 sig_type=std_logic lab=x_n}
+T {cross-coupled 0.1 pF, cancels part of Cgd and lifts Re Zin from 1 to 2 GHz} -60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C11 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 970 0 1 {name=l37 sig_type=std_logic lab=g_n}
+C {devices/lab_pin.sym} 200 1030 0 1 {name=l38 sig_type=std_logic lab=x_p}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R8 w=0.5u l=9.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 970 0 1 {name=l39 sig_type=std_logic lab=g_p}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=l40 sig_type=std_logic lab=g_n}
+T {differential damping, 2.5 kohm per side, holds Re Zin positive below the band} 340 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l41 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l42 sig_type=std_logic lab=lo_gp}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l43 sig_type=std_logic lab=x_p}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {quad, four matched switches, 31 uA/um at balance} -60 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l45 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l46 sig_type=std_logic lab=lo_gn}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l47 sig_type=std_logic lab=x_p}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l49 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l50 sig_type=std_logic lab=lo_gp}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l51 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l53 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l54 sig_type=std_logic lab=lo_gn}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l55 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C6 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l57 sig_type=std_logic lab=lo_p}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l58 sig_type=std_logic lab=lo_gp}
+T {LO coupling 0.5 pF, about six times the gate load} 840 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -400 0 0 {name=C7 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -430 0 1 {name=l59 sig_type=std_logic lab=lo_n}
+C {devices/lab_pin.sym} 1100 -370 0 1 {name=l60 sig_type=std_logic lab=lo_gn}
+C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=R4 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -430 0 1 {name=l61 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1300 -370 0 1 {name=l62 sig_type=std_logic lab=lo_gp}
+T {quad gate bias, 10 kohm, above the 275 ohm LO source} 1240 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R5 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -430 0 1 {name=l63 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1500 -370 0 1 {name=l64 sig_type=std_logic lab=lo_gn}
+C {sg13g2_pr/rppd.sym} 1300 -150 0 0 {name=R6 w=0.5u l=11.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -180 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 -120 0 1 {name=l66 sig_type=std_logic lab=vq}
+T {quad bias at 0.9 vdd, 20 uA, keeps the LNA drain near 0.3 V at 1.08 V} 1240 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=R7 w=0.5u l=104.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -180 0 1 {name=l67 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1500 -120 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 -150 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -180 0 1 {name=l69 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1700 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=C9 model=cap_cmim w=39.1u l=39.1u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -730 0 1 {name=l71 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 900 -670 0 1 {name=l72 sig_type=std_logic lab=if_n}
+T {IF tank 2.3 pF with the IF coil and 0.2 pF of mixer and wire load per side, 810 MHz} 840 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C20 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 270 0 1 {name=l73 sig_type=std_logic lab=g_p}
+C {devices/lab_pin.sym} 1000 330 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {wire load estimate} 940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1150 300 0 0 {name=C21 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 1150 270 0 1 {name=l75 sig_type=std_logic lab=g_n}
+C {devices/lab_pin.sym} 1150 330 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C22 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=l77 sig_type=std_logic lab=x_p}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1450 300 0 0 {name=C23 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1450 270 0 1 {name=l79 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} 1450 330 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C24 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 270 0 1 {name=l81 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 1600 330 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1750 300 0 0 {name=C25 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1750 270 0 1 {name=l83 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 1750 330 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 300 0 0 {name=C26 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 1900 270 0 1 {name=l85 sig_type=std_logic lab=lo_gp}
+C {devices/lab_pin.sym} 1900 330 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2050 300 0 0 {name=C27 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 2050 270 0 1 {name=l87 sig_type=std_logic lab=lo_gn}
+C {devices/lab_pin.sym} 2050 330 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 300 0 0 {name=C28 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2200 270 0 1 {name=l89 sig_type=std_logic lab=s_p}
+C {devices/lab_pin.sym} 2200 330 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2350 300 0 0 {name=C29 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2350 270 0 1 {name=l91 sig_type=std_logic lab=s_n}
+C {devices/lab_pin.sym} 2350 330 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=C30 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2500 270 0 1 {name=l93 sig_type=std_logic lab=t_p}
+C {devices/lab_pin.sym} 2500 330 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2650 300 0 0 {name=C31 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2650 270 0 1 {name=l95 sig_type=std_logic lab=t_n}
+C {devices/lab_pin.sym} 2650 330 0 1 {name=l96 sig_type=std_logic lab=vss}
