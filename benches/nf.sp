@@ -47,8 +47,11 @@ echo "f_bb $&f_bb" >> nf.win
 echo "rs 100" >> nf.win
 echo "t0 290" >> nf.win
 
-* Idle LO, divider resting at the rails, every node saved again
+* Idle LO, divider resting at the rails, every node saved again. The
+* reset matters: an op straight after the transient converged to a false
+* state (IF nodes at several volts, or the stack off).
 delete all
+reset
 alter @vlo_p[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 alter @vlo_n[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 op

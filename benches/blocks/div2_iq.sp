@@ -11,7 +11,7 @@ Vsn sn 0 pwl(0 0 25p -0.3 287.5p -0.3 337.5p 0.3 600p 0.3 650p -0.3) r=25p
 Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
-* blocks and their loads
+* place the blocks and their loads
 xbuf vlo 0 ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
@@ -25,6 +25,8 @@ xlqn q_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 .control
 save i_p i_n q_p q_n i(Vlo) i(Vdiv)
 tran 2p 20n
+
+* average the supply currents
 meas tran ilo avg i(Vlo) from=10n to=20n > /dev/null
 meas tran idiv avg i(Vdiv) from=10n to=20n > /dev/null
 let lo_buffer_ma = ilo * 1e3
@@ -32,7 +34,7 @@ let div2_ma = idiv * 1e3
 echo "lo_buffer_ma = $&lo_buffer_ma"
 echo "div2_ma = $&div2_ma"
 
-* project the 800 MHz fundamental over eight whole periods
+* project the 800 MHz fundamental over eight whole periods after 10 ns of settling
 linearize i_p i_n q_p q_n
 let t = time
 let win = (t ge 10n) & (t lt 20n)
@@ -44,7 +46,7 @@ let zq = mean(dq * cos(w0 * t)) + j(mean(dq * sin(w0 * t)))
 let lag = ph(zq / zi) * 180 / pi
 let phase_err_deg = abs(abs(lag) - 90)
 
-* duty cycle of each output in the same window
+* measure the duty cycle of each output in the same window
 let vs = vecmax(v(i_p))
 let duty_ip = mean((v(i_p) gt vs / 2) * win) / mean(win) * 100
 let duty_in = mean((v(i_n) gt vs / 2) * win) / mean(win) * 100

@@ -1,5 +1,5 @@
 div2 start-up from an idle LO
-* supplies, one per cell
+* supply each cell from its own source
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlo vdd vlo 0
 Vdiv vdd vdiv 0
@@ -14,7 +14,7 @@ Vsn sn sn0 pwl(0 0 25p -0.3 287.5p -0.3 337.5p 0.3 600p 0.3 650p -0.3) r=25p td=
 Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
-* blocks and their loads
+* place the blocks and their loads
 xbuf vlo 0 ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
@@ -29,10 +29,9 @@ xlqn q_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 save i_p i_n q_p q_n vdd i(Vlo) i(Vdiv)
 tran 20p 80n
 let t0 = 50n
-let tstop = 80n
 meas tran vs find v(vdd) at=5n > /dev/null
 
-* rest levels at the end of the idle time
+* check the rest levels at the end of the idle time
 meas tran vip find v(i_p) at=$&t0 > /dev/null
 meas tran vin find v(i_n) at=$&t0 > /dev/null
 meas tran vqp find v(q_p) at=$&t0 > /dev/null
@@ -49,7 +48,7 @@ let rest_ok = worst lt 0.1 * vs
 echo "rest_ok = $&rest_ok"
 echo "rest_worst_v = $&worst"
 
-* idle supply current of each cell, last 5 ns before the LO starts
+* average the idle supply current of each cell over the last 5 ns
 let t1 = t0 - 5n
 meas tran ilo avg i(Vlo) from=$&t1 to=$&t0 > /dev/null
 meas tran idiv avg i(Vdiv) from=$&t1 to=$&t0 > /dev/null
@@ -58,13 +57,13 @@ let idle_div_ma = idiv * 1e3
 echo "idle_lo_buffer_ma = $&idle_lo_ma"
 echo "idle_div2_ma = $&idle_div_ma"
 
-* period by period after the LO starts: rising I crossings, Q spacing, rail-to-rail swing
+* walk the I periods after the LO starts and keep the start of the last unbroken run
+* with rail-to-rail swing, 800 MHz and I-Q spacing within 5 degrees of 90
+* (settle_ns = 1000 if that run never starts)
 let di = v(i_p) - v(i_n)
 let dq = v(q_p) - v(q_n)
-let tlast = t0
 let settle = -1
 let k = 1
-let bad = 0
 while k le 21
   meas tran ta when di=0 rise=k from=$&t0 > /dev/null
   let k1 = k + 1

@@ -11,7 +11,7 @@ Vsn sn 0 pwl(0 0 25p -0.3 287.5p -0.3 337.5p 0.3 600p 0.3 650p -0.3) r=25p
 Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
-* quad gates through their coupling caps, and the divider
+* load with the quad gates through their coupling caps, and the divider
 xbuf vlo 0 ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
@@ -26,7 +26,7 @@ xlqn q_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 save lo_p lo_n i(Vlo)
 tran 2p 8.125n
 
-* levels over five whole periods
+* measure levels and current over five whole periods
 meas tran hp max v(lo_p) from=5n to=8.125n > /dev/null
 meas tran lp min v(lo_p) from=5n to=8.125n > /dev/null
 meas tran hn max v(lo_n) from=5n to=8.125n > /dev/null
@@ -39,7 +39,7 @@ let swing_n = hn - ln
 let dc = (ap + an) / 2
 let supply_ma = idd * 1e3
 
-* 10-90 edges of lo_p, rising and falling
+* time the 10-90 edges of lo_p
 let v10 = lp + 0.1 * swing_p
 let v90 = lp + 0.9 * swing_p
 meas tran t1 when v(lo_p)=$&v10 rise=1 from=5n > /dev/null
