@@ -6,8 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_mixer lo_buffer div2 if_mixer bb_amp bias
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlists unit sim signoff pending test clean
+.PHONY: all netlists unit sim signoff pending results test clean
 
 all: netlists
 
@@ -35,7 +36,7 @@ signoff: netlists
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -43,6 +44,10 @@ signoff: netlists
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
+
+# README tables from the last whole run
+results:
+	@tclsh doc/results.tcl build/signoff/ferit "$(RUN)"
 
 test: unit signoff
 

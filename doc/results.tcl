@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# Results and CPU tables for the README from a signoff run folder
+
+package require csv
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh doc/results.tcl RUN_FOLDER RUN_NAME"
+    exit 1
+}
+lassign $argv folder run_name
+set spec [file join $folder spec]
+foreach needed [list [file join $spec values.csv] signoff/ferit.limits.toml signoff/ferit.toml] {
+    if {![file exists $needed]} {
+        puts stderr "results: $needed is missing"
+        exit 1
+    }
+}
+
+# Read the rows of the specification and the project from the configuration
+proc read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set channel [open $path r]
+        set current ""
+        foreach line [split [read $channel] "\n"] {
+            set line [string trim $line]
+            if {$line eq {[[spec]]}} {
+                set current [dict create stretch 0 bound {}]
+                lappend rows $current
+                continue
+            }
+            if {[string match {\[*} $line]} {
+                set current ""
+                continue
+            }
+            if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                continue
+            }
+            set value [string trim [regsub {\s+#.*$} $value {}] {"}]
+            set index [expr {[llength $rows] - 1}]
+            set row [lindex $rows $index]
+            switch -- $key {
+                name - unit { dict set row $key $value }
+                min { dict set row bound [list at_least $value] }
+                max { dict set row bound [list at_most $value] }
+                stretch { dict set row stretch [expr {$value eq "true"}] }
+            }
+            lset rows $index $row
+            set current $row
+        }
+        close $channel
+    }
+    return $rows
+}
+
+# Collect every figure by row
+set channel [open [file join $spec values.csv] r]
+set header [csv::split [gets $channel]]
+if {$header ne {row where value unit netlist}} {
+    puts stderr "results: unexpected values.csv header '$header'"
+    exit 1
+}
+set figures {}
+while {[gets $channel line] >= 0} {
+    if {[string trim $line] eq ""} {
+        continue
+    }
+    lassign [csv::split $line] row where value unit netlist
+    dict lappend figures $row [list $where $value $netlist]
+}
+close $channel
+
+puts "Figures from $run_name. Each is from the transistor schematics, since no block is drawn yet, and the noise figure is an estimate from .noise."
+puts ""
+puts "| row | limit | worst | at | best | status |"
+puts "|---|---|---|---|---|---|"
+foreach row [read_rows {signoff/ferit.limits.toml signoff/ferit.toml}] {
+    set name [dict get $row name]
+    set unit [dict get $row unit]
+    lassign [dict get $row bound] sense bound
+    set label [expr {$sense eq "at_least" ? "at least $bound" : "at most $bound"}]
+    set kind [expr {[dict get $row stretch] ? "stretch, " : ""}]
+    if {![dict exists $figures $name]} {
+        puts "| $name | $label $unit | | | | ${kind}not measured |"
+        continue
+    }
+    set sorted [lsort -real -index 1 [dict get $figures $name]]
+    if {$sense eq "at_least"} {
+        set worst [lindex $sorted 0]
+        set best [lindex $sorted end]
+        set met [expr {[lindex $worst 1] >= $bound}]
+    } else {
+        set worst [lindex $sorted end]
+        set best [lindex $sorted 0]
+        set met [expr {[lindex $worst 1] <= $bound}]
+    }
+    set status [expr {$met ? "met" : "missed"}]
+    puts [format "| %s | %s %s | %.4g %s | %s | %.4g %s | %s%s, %s |" $name $label $unit \
+        [lindex $worst 1] $unit [lindex $worst 0] [lindex $best 1] $unit $kind $status [lindex $worst 2]]
+}
+
+# Time each run from its command file to the end of its log
+set times {}
+foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
+    set bench [file tail $bench_folder]
+    foreach run_folder [lsort [glob -nocomplain -type d -directory $bench_folder *]] {
+        set command [file join $run_folder run.log.cmd]
+        set log [file join $run_folder run.log]
+        if {![file exists $command] || ![file exists $log]} {
+            continue
+        }
+        set corner [regsub {_sample_\d+$} [file tail $run_folder] {}]
+        set minutes [expr {([file mtime $log] - [file mtime $command]) / 60.0}]
+        dict lappend times "$bench $corner" $minutes
+    }
+}
+if {[dict size $times] == 0} {
+    puts stderr "results: no timed runs under $spec"
+    exit 1
+}
+puts ""
+puts "CPU time of each bench in $run_name, one ngspice thread per run, from each run's start to the end of its log (to the nearest second)."
+puts ""
+puts "| bench | corner | runs | minutes per run | minutes in all |"
+puts "|---|---|---|---|---|"
+set total 0.0
+dict for {key values} $times {
+    lassign $key bench corner
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set total [expr {$total + $sum}]
+    puts [format "| %s | %s | %d | %.1f | %.1f |" $bench $corner [llength $values] [expr {$sum / [llength $values]}] $sum]
+}
+puts [format "| all | | | | %.0f |" $total]

@@ -36,3 +36,48 @@ Each entry says what failed and where it showed, the cause, and the fix.
 - Failed: bias_op showed mirror outputs 7 to 10% high.
 - Cause: weak-inversion devices at L 2 um with 0.3 to 0.4 V of drain voltage difference between diode and output.
 - Fix: L 4 um (nMOS 2 um wide, pMOS 8 um wide), within 6% at every corner and load.
+
+## Converter too slow for 1.6 GHz
+- Failed: the first div2 converter (a hysteresis pair with diode and cross-coupled pMOS loads) did not follow the clock in div2_start.
+- Cause: its nodes carried about 40 fF at 30 uA each.
+- Fix: AC-coupled class-B input devices with a weak cross-coupled keeper that sets the hysteresis.
+
+## Systematic I/Q phase error in the divider
+- Failed: div2_iq showed 4.5 degrees at tt without mismatch.
+- Cause: the master latch reads from sb, which loaded sb and m more than mb and s.
+- Fix: dummy clocked inverters on mb and s balance the loads, which gives 0.25 degrees.
+
+## Clock phases overlapping at the slow cold corner
+- Failed: div2_iq showed 6.6 degrees at ss_cold, with both clock phases at 55% duty.
+- Cause: the two single-ended clock paths had no coupling, so their crossings drifted apart.
+- Fix: a cross-coupled pair between the clock phases, and the dummies above, which give 1.35 degrees.
+
+## Divider settling slowed by a parked LO
+- Failed: div2_start showed 21 to 22 ns at ss.
+- Cause: the LO level parked during power-up stepped through the coupling capacitors when the LO started.
+- Fix: the bench parks the LO only during power-up and starts it from 0 V.
+
+## Negative input resistance below the band
+- Failed: lna_mixer_zin showed -183 ohm differential and -196 ohm common mode per side near 1.26 GHz.
+- Cause: above its resonance the trap makes the source degeneration capacitive, and capacitive degeneration turns gm into negative resistance.
+- Fix: the trap capacitors meet at a node that goes to vss through 1 kohm (which opens the trap in common mode), 0.1 pF cross-coupled gate-to-drain capacitors, and 5 kohm across the gates. The stab bench reads +11 to +18 ohm at every corner.
+
+## Resistive gate damping too costly
+- Failed: a plain shunt at each rf pin needed about 1.6 kohm per side and cost about 2.5 dB of gain.
+- Cause: the gate is a high-impedance node in band.
+- Fix: neutralize first with the cross-coupled capacitors, then use a milder 2.5 kohm per side.
+
+## IF tank detuned by the real mixer load
+- Failed: the tank sat at 828.5 MHz in lna_mixer_s11, and gain fell 1.4 dB.
+- Cause: the two mixers load each IF node with 0.2 pF and 1.85 kohm, not the 0.4 pF first assumed.
+- Fix: the IF tank capacitor rose to 2.29 pF, and the receiver's IF coil to 5.25 nH per half, which puts the tank at 812 MHz at tt in the s11 bench.
+
+## Image rejection at the slow corners after damping
+- Failed: lna_mixer_gain showed 30.4 dB at ss_hot.
+- Cause: the trap sat at 749 MHz at ss, well below the 792 MHz image.
+- Fix: Ct 0.94 pF centres the trap at 816 MHz at tt, which gives 33.7 dB at ss in the block bench.
+
+## False operating point after the noise bench's transient
+- Failed: the nf bench gave 14.6 dB at ss_cold and 8.3 dB at ff_cold.
+- Cause: the .op that follows the gain transient converged to a false state, with the IF nodes at 3.8 to 9.8 V at the slow corners and the stack off at ff_cold.
+- Fix: a reset between the transient and the .op, after which the nf bench reads 4.5 to 6.0 dB.
