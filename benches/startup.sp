@@ -20,17 +20,7 @@ Vlo_n elo_n 0 pulse(-0.3 0.3 {t_lo+0.5/f_lo} 50p 50p {0.5/f_lo-50p} {1/f_lo})
 Rlo_p elo_p lo_in_p 50
 Rlo_n elo_n lo_in_n 50
 
-* Output loads
-Rload_ip out_ip 0 10k
-Cload_ip out_ip 0 1p
-Rload_in out_in 0 10k
-Cload_in out_in 0 1p
-Rload_qp out_qp 0 10k
-Cload_qp out_qp 0 1p
-Rload_qn out_qn 0 10k
-Cload_qn out_qn 0 1p
-
-xrx vdd 0 iref rf_p rf_n lo_in_p lo_in_n out_ip out_in out_qp out_qn ferit_rx
+.include $ROOT/benches/include/receiver.spice
 
 * Trapezoidal integration at the default reltol: gear at reltol=1e-3 read
 * conversion gain 0.8 dB low (numerical damping of the Q 8 tanks), while
