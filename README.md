@@ -35,7 +35,7 @@ FERIT needs ngspice 45 with OSDI, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, 
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica | 3.0 mA |
 | lo_buffer | CML buffer for LO1 | 2.0 mA |
-| div2 | CML-to-CMOS converter with hysteresis and a static CMOS master-slave divide-by-two | 0.4 mA |
+| div2 | CML-to-CMOS converter (two differential amplifiers with a keeper that sets the hysteresis) and a static CMOS master-slave divide-by-two | 1.7 mA |
 | if_mixer | double-balanced passive nMOS mixer, AC-coupled from the IF tank | 0 |
 | bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 0.37 mA each |
 | bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.09 mA |
@@ -51,7 +51,7 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 
 The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes.
 
-The divider rests at the rails when the LO is idle, because its converter has a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. The divider draws 1.7 mA against the 0.4 mA of the first plan, which the 16 mW power row allows.
 
 ## Benches
 
@@ -71,6 +71,8 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 Block benches in benches/blocks/ were used to size each cell and are not part of the sign-off.
 
 ## CPU time
+
+One 125 ns window of the whole receiver, timed at ss_hot with one ngspice thread before the benches were fixed: the rx run (435 ns, 3.5 windows with its settles) took 2.9 CPU-minutes, so 0.83 CPU-minutes a window, and one iq sample (165 ns) took 0.9 CPU-minutes, so 0.68 a window. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low.
 
 CPU_TABLE
 
