@@ -137,49 +137,49 @@ C {lab_pin.sym} 600 660 0 0 {name=l_M17_g sig_type=std_logic lab=ap}
 C {lab_pin.sym} 640 630 0 1 {name=l_M17_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 660 0 1 {name=l_M17_b sig_type=std_logic lab=vdd}
 T {clock drivers, two stages per phase, wide so that threshold mismatch moves the edges little} 1060 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 660 0 0 {name=MA1n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 660 0 0 {name=MA1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 630 0 1 {name=l_MA1n_d sig_type=std_logic lab=ckx}
 C {lab_pin.sym} 1080 660 0 0 {name=l_MA1n_g sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1120 690 0 1 {name=l_MA1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 660 0 1 {name=l_MA1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 660 0 0 {name=MA1p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 660 0 0 {name=MA1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 690 0 1 {name=l_MA1p_d sig_type=std_logic lab=ckx}
 C {lab_pin.sym} 1220 660 0 0 {name=l_MA1p_g sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1260 630 0 1 {name=l_MA1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 660 0 1 {name=l_MA1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 660 0 0 {name=MA2n l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 660 0 0 {name=MA2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1400 630 0 1 {name=l_MA2n_d sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1360 660 0 0 {name=l_MA2n_g sig_type=std_logic lab=ckx}
 C {lab_pin.sym} 1400 690 0 1 {name=l_MA2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 660 0 1 {name=l_MA2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 660 0 0 {name=MA2p l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.56p ps=49.36u pd=24.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 660 0 0 {name=MA2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1540 690 0 1 {name=l_MA2p_d sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1500 660 0 0 {name=l_MA2p_g sig_type=std_logic lab=ckx}
 C {lab_pin.sym} 1540 630 0 1 {name=l_MA2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 660 0 1 {name=l_MA2p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 660 0 0 {name=MB1n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 660 0 0 {name=MB1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 630 0 1 {name=l_MB1n_d sig_type=std_logic lab=ckbx}
 C {lab_pin.sym} 1640 660 0 0 {name=l_MB1n_g sig_type=std_logic lab=an}
 C {lab_pin.sym} 1680 690 0 1 {name=l_MB1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 660 0 1 {name=l_MB1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 660 0 0 {name=MB1p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 660 0 0 {name=MB1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 690 0 1 {name=l_MB1p_d sig_type=std_logic lab=ckbx}
 C {lab_pin.sym} 1780 660 0 0 {name=l_MB1p_g sig_type=std_logic lab=an}
 C {lab_pin.sym} 1820 630 0 1 {name=l_MB1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 660 0 1 {name=l_MB1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 790 0 0 {name=MB2n l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 790 0 0 {name=MB2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 760 0 1 {name=l_MB2n_d sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1080 790 0 0 {name=l_MB2n_g sig_type=std_logic lab=ckbx}
 C {lab_pin.sym} 1120 820 0 1 {name=l_MB2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 790 0 1 {name=l_MB2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 790 0 0 {name=MB2p l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.56p ps=49.36u pd=24.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 790 0 0 {name=MB2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 820 0 1 {name=l_MB2p_d sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1220 790 0 0 {name=l_MB2p_g sig_type=std_logic lab=ckbx}
@@ -211,268 +211,268 @@ C {lab_pin.sym} 2400 660 0 0 {name=l_MC2p_g sig_type=std_logic lab=ckbx}
 C {lab_pin.sym} 2440 630 0 1 {name=l_MC2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2440 660 0 1 {name=l_MC2p_b sig_type=std_logic lab=vdd}
 T {master latch, transparent while ck is high, 3 um nMOS for delay that holds under mismatch} 160 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=MIpa l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=MIpa l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1150 0 1 {name=l_MIpa_d sig_type=std_logic lab=MI_x}
 C {lab_pin.sym} 180 1120 0 0 {name=l_MIpa_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 1090 0 1 {name=l_MIpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1120 0 1 {name=l_MIpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1120 0 0 {name=MIpc l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1120 0 0 {name=MIpc l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1150 0 1 {name=l_MIpc_d sig_type=std_logic lab=mb}
 C {lab_pin.sym} 320 1120 0 0 {name=l_MIpc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 360 1090 0 1 {name=l_MIpc_s sig_type=std_logic lab=MI_x}
 C {lab_pin.sym} 360 1120 0 1 {name=l_MIpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1120 0 0 {name=MInc l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1120 0 0 {name=MInc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1090 0 1 {name=l_MInc_d sig_type=std_logic lab=mb}
 C {lab_pin.sym} 460 1120 0 0 {name=l_MInc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 500 1150 0 1 {name=l_MInc_s sig_type=std_logic lab=MI_y}
 C {lab_pin.sym} 500 1120 0 1 {name=l_MInc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1120 0 0 {name=MIna l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1120 0 0 {name=MIna l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1090 0 1 {name=l_MIna_d sig_type=std_logic lab=MI_y}
 C {lab_pin.sym} 600 1120 0 0 {name=l_MIna_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 640 1150 0 1 {name=l_MIna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 1120 0 1 {name=l_MIna_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1120 0 0 {name=MJn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1120 0 0 {name=MJn l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1090 0 1 {name=l_MJn_d sig_type=std_logic lab=m}
 C {lab_pin.sym} 740 1120 0 0 {name=l_MJn_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 780 1150 0 1 {name=l_MJn_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1120 0 1 {name=l_MJn_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1120 0 0 {name=MJp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1120 0 0 {name=MJp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1150 0 1 {name=l_MJp_d sig_type=std_logic lab=m}
 C {lab_pin.sym} 880 1120 0 0 {name=l_MJp_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 920 1090 0 1 {name=l_MJp_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1120 0 1 {name=l_MJp_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1250 0 0 {name=MKpa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1250 0 0 {name=MKpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1280 0 1 {name=l_MKpa_d sig_type=std_logic lab=MK_x}
 C {lab_pin.sym} 180 1250 0 0 {name=l_MKpa_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 220 1220 0 1 {name=l_MKpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1250 0 1 {name=l_MKpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1250 0 0 {name=MKpc l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1250 0 0 {name=MKpc l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1280 0 1 {name=l_MKpc_d sig_type=std_logic lab=mb}
 C {lab_pin.sym} 320 1250 0 0 {name=l_MKpc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 360 1220 0 1 {name=l_MKpc_s sig_type=std_logic lab=MK_x}
 C {lab_pin.sym} 360 1250 0 1 {name=l_MKpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1250 0 0 {name=MKnc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1250 0 0 {name=MKnc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1220 0 1 {name=l_MKnc_d sig_type=std_logic lab=mb}
 C {lab_pin.sym} 460 1250 0 0 {name=l_MKnc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 500 1280 0 1 {name=l_MKnc_s sig_type=std_logic lab=MK_y}
 C {lab_pin.sym} 500 1250 0 1 {name=l_MKnc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1250 0 0 {name=MKna l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1250 0 0 {name=MKna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1220 0 1 {name=l_MKna_d sig_type=std_logic lab=MK_y}
 C {lab_pin.sym} 600 1250 0 0 {name=l_MKna_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 640 1280 0 1 {name=l_MKna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 1250 0 1 {name=l_MKna_b sig_type=std_logic lab=vss}
 T {slave latch, transparent while ck is low, sized as the master} 1060 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1120 0 0 {name=MSpa l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1120 0 0 {name=MSpa l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 1150 0 1 {name=l_MSpa_d sig_type=std_logic lab=MS_x}
 C {lab_pin.sym} 1080 1120 0 0 {name=l_MSpa_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 1120 1090 0 1 {name=l_MSpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 1120 0 1 {name=l_MSpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1120 0 0 {name=MSpc l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1120 0 0 {name=MSpc l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1150 0 1 {name=l_MSpc_d sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1220 1120 0 0 {name=l_MSpc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1260 1090 0 1 {name=l_MSpc_s sig_type=std_logic lab=MS_x}
 C {lab_pin.sym} 1260 1120 0 1 {name=l_MSpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1120 0 0 {name=MSnc l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1120 0 0 {name=MSnc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1400 1090 0 1 {name=l_MSnc_d sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1360 1120 0 0 {name=l_MSnc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1400 1150 0 1 {name=l_MSnc_s sig_type=std_logic lab=MS_y}
 C {lab_pin.sym} 1400 1120 0 1 {name=l_MSnc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1120 0 0 {name=MSna l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1120 0 0 {name=MSna l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1540 1090 0 1 {name=l_MSna_d sig_type=std_logic lab=MS_y}
 C {lab_pin.sym} 1500 1120 0 0 {name=l_MSna_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 1540 1150 0 1 {name=l_MSna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 1120 0 1 {name=l_MSna_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1120 0 0 {name=MTn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1120 0 0 {name=MTn l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 1090 0 1 {name=l_MTn_d sig_type=std_logic lab=s}
 C {lab_pin.sym} 1640 1120 0 0 {name=l_MTn_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1680 1150 0 1 {name=l_MTn_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 1120 0 1 {name=l_MTn_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=MTp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=MTp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 1150 0 1 {name=l_MTp_d sig_type=std_logic lab=s}
 C {lab_pin.sym} 1780 1120 0 0 {name=l_MTp_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1820 1090 0 1 {name=l_MTp_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1120 0 1 {name=l_MTp_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1250 0 0 {name=MUpa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1250 0 0 {name=MUpa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 1280 0 1 {name=l_MUpa_d sig_type=std_logic lab=MU_x}
 C {lab_pin.sym} 1080 1250 0 0 {name=l_MUpa_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 1120 1220 0 1 {name=l_MUpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 1250 0 1 {name=l_MUpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1250 0 0 {name=MUpc l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1250 0 0 {name=MUpc l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1280 0 1 {name=l_MUpc_d sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1220 1250 0 0 {name=l_MUpc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 1260 1220 0 1 {name=l_MUpc_s sig_type=std_logic lab=MU_x}
 C {lab_pin.sym} 1260 1250 0 1 {name=l_MUpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1250 0 0 {name=MUnc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1250 0 0 {name=MUnc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1400 1220 0 1 {name=l_MUnc_d sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1360 1250 0 0 {name=l_MUnc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1400 1280 0 1 {name=l_MUnc_s sig_type=std_logic lab=MU_y}
 C {lab_pin.sym} 1400 1250 0 1 {name=l_MUnc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1250 0 0 {name=MUna l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1250 0 0 {name=MUna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1540 1220 0 1 {name=l_MUna_d sig_type=std_logic lab=MU_y}
 C {lab_pin.sym} 1500 1250 0 0 {name=l_MUna_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 1540 1280 0 1 {name=l_MUna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 1250 0 1 {name=l_MUna_b sig_type=std_logic lab=vss}
 T {dummy clocked inverters give mb and s the load that the other latch puts on sb and m} 1960 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1120 0 0 {name=MVpa l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1120 0 0 {name=MVpa l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 1150 0 1 {name=l_MVpa_d sig_type=std_logic lab=MV_x}
 C {lab_pin.sym} 1980 1120 0 0 {name=l_MVpa_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2020 1090 0 1 {name=l_MVpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 1120 0 1 {name=l_MVpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1120 0 0 {name=MVpc l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1120 0 0 {name=MVpc l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2160 1150 0 1 {name=l_MVpc_d sig_type=std_logic lab=dmb}
 C {lab_pin.sym} 2120 1120 0 0 {name=l_MVpc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 2160 1090 0 1 {name=l_MVpc_s sig_type=std_logic lab=MV_x}
 C {lab_pin.sym} 2160 1120 0 1 {name=l_MVpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1120 0 0 {name=MVnc l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1120 0 0 {name=MVnc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2300 1090 0 1 {name=l_MVnc_d sig_type=std_logic lab=dmb}
 C {lab_pin.sym} 2260 1120 0 0 {name=l_MVnc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 2300 1150 0 1 {name=l_MVnc_s sig_type=std_logic lab=MV_y}
 C {lab_pin.sym} 2300 1120 0 1 {name=l_MVnc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1120 0 0 {name=MVna l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1120 0 0 {name=MVna l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2440 1090 0 1 {name=l_MVna_d sig_type=std_logic lab=MV_y}
 C {lab_pin.sym} 2400 1120 0 0 {name=l_MVna_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2440 1150 0 1 {name=l_MVna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 1120 0 1 {name=l_MVna_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1120 0 0 {name=MWpa l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1120 0 0 {name=MWpa l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2580 1150 0 1 {name=l_MWpa_d sig_type=std_logic lab=MW_x}
 C {lab_pin.sym} 2540 1120 0 0 {name=l_MWpa_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 2580 1090 0 1 {name=l_MWpa_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 1120 0 1 {name=l_MWpa_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1120 0 0 {name=MWpc l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1120 0 0 {name=MWpc l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2720 1150 0 1 {name=l_MWpc_d sig_type=std_logic lab=ds}
 C {lab_pin.sym} 2680 1120 0 0 {name=l_MWpc_g sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 2720 1090 0 1 {name=l_MWpc_s sig_type=std_logic lab=MW_x}
 C {lab_pin.sym} 2720 1120 0 1 {name=l_MWpc_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=MWnc l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=MWnc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 1220 0 1 {name=l_MWnc_d sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1980 1250 0 0 {name=l_MWnc_g sig_type=std_logic lab=ck}
 C {lab_pin.sym} 2020 1280 0 1 {name=l_MWnc_s sig_type=std_logic lab=MW_y}
 C {lab_pin.sym} 2020 1250 0 1 {name=l_MWnc_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1250 0 0 {name=MWna l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1250 0 0 {name=MWna l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2160 1220 0 1 {name=l_MWna_d sig_type=std_logic lab=MW_y}
 C {lab_pin.sym} 2120 1250 0 0 {name=l_MWna_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 2160 1280 0 1 {name=l_MWna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2160 1250 0 1 {name=l_MWna_b sig_type=std_logic lab=vss}
 T {output drivers into 60 fF of mixer gates, 2 um first stage to share the mismatch budget} 160 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1580 0 0 {name=MP1n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1580 0 0 {name=MP1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1550 0 1 {name=l_MP1n_d sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 180 1580 0 0 {name=l_MP1n_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 220 1610 0 1 {name=l_MP1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1580 0 1 {name=l_MP1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1580 0 0 {name=MP1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1580 0 0 {name=MP1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1610 0 1 {name=l_MP1p_d sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 320 1580 0 0 {name=l_MP1p_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 360 1550 0 1 {name=l_MP1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1580 0 1 {name=l_MP1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1580 0 0 {name=MP2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1580 0 0 {name=MP2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1550 0 1 {name=l_MP2n_d sig_type=std_logic lab=i_p}
 C {lab_pin.sym} 460 1580 0 0 {name=l_MP2n_g sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 500 1610 0 1 {name=l_MP2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1580 0 1 {name=l_MP2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1580 0 0 {name=MP2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1580 0 0 {name=MP2p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1610 0 1 {name=l_MP2p_d sig_type=std_logic lab=i_p}
 C {lab_pin.sym} 600 1580 0 0 {name=l_MP2p_g sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 640 1550 0 1 {name=l_MP2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 1580 0 1 {name=l_MP2p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1580 0 0 {name=MN1n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1580 0 0 {name=MN1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1550 0 1 {name=l_MN1n_d sig_type=std_logic lab=inx}
 C {lab_pin.sym} 740 1580 0 0 {name=l_MN1n_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 780 1610 0 1 {name=l_MN1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1580 0 1 {name=l_MN1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1580 0 0 {name=MN1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1580 0 0 {name=MN1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1610 0 1 {name=l_MN1p_d sig_type=std_logic lab=inx}
 C {lab_pin.sym} 880 1580 0 0 {name=l_MN1p_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 920 1550 0 1 {name=l_MN1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1580 0 1 {name=l_MN1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1710 0 0 {name=MN2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1710 0 0 {name=MN2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1680 0 1 {name=l_MN2n_d sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 180 1710 0 0 {name=l_MN2n_g sig_type=std_logic lab=inx}
 C {lab_pin.sym} 220 1740 0 1 {name=l_MN2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1710 0 1 {name=l_MN2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1710 0 0 {name=MN2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1710 0 0 {name=MN2p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1740 0 1 {name=l_MN2p_d sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 320 1710 0 0 {name=l_MN2p_g sig_type=std_logic lab=inx}
 C {lab_pin.sym} 360 1680 0 1 {name=l_MN2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1710 0 1 {name=l_MN2p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1710 0 0 {name=MQ1n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1710 0 0 {name=MQ1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1680 0 1 {name=l_MQ1n_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 460 1710 0 0 {name=l_MQ1n_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 500 1740 0 1 {name=l_MQ1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1710 0 1 {name=l_MQ1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1710 0 0 {name=MQ1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1710 0 0 {name=MQ1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1740 0 1 {name=l_MQ1p_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 600 1710 0 0 {name=l_MQ1p_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 640 1680 0 1 {name=l_MQ1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 1710 0 1 {name=l_MQ1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1710 0 0 {name=MQ2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1710 0 0 {name=MQ2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1680 0 1 {name=l_MQ2n_d sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 740 1710 0 0 {name=l_MQ2n_g sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 780 1740 0 1 {name=l_MQ2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1710 0 1 {name=l_MQ2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1710 0 0 {name=MQ2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1710 0 0 {name=MQ2p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1740 0 1 {name=l_MQ2p_d sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 880 1710 0 0 {name=l_MQ2p_g sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 920 1680 0 1 {name=l_MQ2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1710 0 1 {name=l_MQ2p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=MR1n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=MR1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1810 0 1 {name=l_MR1n_d sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 180 1840 0 0 {name=l_MR1n_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 1870 0 1 {name=l_MR1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1840 0 1 {name=l_MR1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1840 0 0 {name=MR1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1840 0 0 {name=MR1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1870 0 1 {name=l_MR1p_d sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 320 1840 0 0 {name=l_MR1p_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 360 1810 0 1 {name=l_MR1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1840 0 1 {name=l_MR1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1840 0 0 {name=MR2n l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1840 0 0 {name=MR2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1810 0 1 {name=l_MR2n_d sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 460 1840 0 0 {name=l_MR2n_g sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 500 1870 0 1 {name=l_MR2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1840 0 1 {name=l_MR2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1840 0 0 {name=MR2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1840 0 0 {name=MR2p l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1870 0 1 {name=l_MR2p_d sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 600 1840 0 0 {name=l_MR2p_g sig_type=std_logic lab=qnx}

@@ -81,3 +81,18 @@ Each entry says what failed and where it showed, the cause, and the fix.
 - Failed: the nf bench gave 14.6 dB at ss_cold and 8.3 dB at ff_cold.
 - Cause: the .op that follows the gain transient converged to a false state, with the IF nodes at 3.8 to 9.8 V at the slow corners and the stack off at ff_cold.
 - Fix: a reset between the transient and the .op, after which the nf bench reads 4.5 to 6.0 dB.
+
+## Divider timing moved by mismatch
+- Failed: iq in the first full run reached 5.8 degrees and 1.09 dB, and div2_iq alone 5.9 to 6.5 degrees in 20 samples at ss.
+- Cause: each class-B converter input was compared with its own threshold on a swing of about 0.24 V, so its edges took about 150 ps at ss and current mismatch moved them.
+- Fix: two differential amplifiers that switch at the lo_p and lo_n crossings, and wider clock drivers and latches, which give 2.8 to 3.6 degrees in div2_iq.
+
+## Converter tail without headroom
+- Failed: the first replica bias left the converter's tail node near 0.04 V at ss_cold, with its current short.
+- Cause: the replica tail device was driven harder than its resistor's 12 uA allowed and sat in triode, so the input common mode came out low.
+- Fix: the replica pair device sits on an rppd, which raises the input common mode to 0.79 V.
+
+## Longer channels in the divider
+- Failed: L of 0.2 um through the clock and latch path moved the phase spread only from 0.97 to 0.89 degrees sigma, and L of 0.25 um stopped the division at ss_cold.
+- Cause: threshold spread in the small latch and driver devices dominates the length error, and the longer devices doubled the gate load at the same drive.
+- Fix: the 0.13 um path is kept, and gate area goes into the latches and drivers instead.
