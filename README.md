@@ -40,6 +40,8 @@ FERIT needs ngspice 45 with OSDI, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, 
 | bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 0.37 mA each |
 | bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.09 mA |
 
+The stacked LNA-mixer with its 800 MHz source tanks follows the receiver of "A 2.4GHz 34mW CMOS Transceiver for Frequency-Hopping and Direct-Sequence Applications" (ISSCC, paper 26.6, Figure 26.6.2a), moved to one 1.2 V supply.
+
 Each leaf is an xschem schematic in cells/, with the reason for each size beside the device. The levels above are SPICE: spice/coil.spice holds the lumped coils (an inductor with a series resistor of 2 pi f L / Q at its working frequency, which also carries the DC current), and spice/ferit_rx.spice holds the receiver.
 
 | coil | value | Q | at |
@@ -72,7 +74,7 @@ Block benches in benches/blocks/ were used to size each cell and are not part of
 
 ## CPU time
 
-One 125 ns window of the whole receiver, timed at ss_hot with one ngspice thread before the benches were fixed: the rx run (435 ns, 3.5 windows with its settles) took 2.9 CPU-minutes, so 0.83 CPU-minutes a window, and one iq sample (165 ns) took 0.9 CPU-minutes, so 0.68 a window. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low.
+One 125 ns window of the whole receiver was timed at ss_hot with one ngspice thread while the cells were designed: the rx run (435 ns, 3.5 windows with its settles) took 2.9 CPU-minutes, so 0.83 CPU-minutes a window, and one iq sample (165 ns) took 0.9 CPU-minutes, so 0.68 a window. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low.
 
 CPU_TABLE
 
