@@ -497,3 +497,52 @@ C {lab_pin.sym} 1660 1610 0 0 {name=l_C18_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1580 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 1550 0 0 {name=l_C19_p sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1800 1610 0 0 {name=l_C19_m sig_type=std_logic lab=vss}
+T {cross-coupled inverters pull each output pair to cross together, weak against the first driver stage} 160 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1990 0 0 {name=MXI1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.340p ad=0.340p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1960 0 1 {name=l_MXI1n_d sig_type=std_logic lab=inx}
+C {lab_pin.sym} 180 1990 0 0 {name=l_MXI1n_g sig_type=std_logic lab=ipx}
+C {lab_pin.sym} 220 2020 0 1 {name=l_MXI1n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1990 0 1 {name=l_MXI1n_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1990 0 0 {name=MXI1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.680p ad=0.680p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 360 2020 0 1 {name=l_MXI1p_d sig_type=std_logic lab=inx}
+C {lab_pin.sym} 320 1990 0 0 {name=l_MXI1p_g sig_type=std_logic lab=ipx}
+C {lab_pin.sym} 360 1960 0 1 {name=l_MXI1p_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1990 0 1 {name=l_MXI1p_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1990 0 0 {name=MXI2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.340p ad=0.340p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 1960 0 1 {name=l_MXI2n_d sig_type=std_logic lab=ipx}
+C {lab_pin.sym} 480 1990 0 0 {name=l_MXI2n_g sig_type=std_logic lab=inx}
+C {lab_pin.sym} 520 2020 0 1 {name=l_MXI2n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1990 0 1 {name=l_MXI2n_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1990 0 0 {name=MXI2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.680p ad=0.680p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 2020 0 1 {name=l_MXI2p_d sig_type=std_logic lab=ipx}
+C {lab_pin.sym} 620 1990 0 0 {name=l_MXI2p_g sig_type=std_logic lab=inx}
+C {lab_pin.sym} 660 1960 0 1 {name=l_MXI2p_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1990 0 1 {name=l_MXI2p_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1990 0 0 {name=MXQ1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.340p ad=0.340p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1960 0 1 {name=l_MXQ1n_d sig_type=std_logic lab=qnx}
+C {lab_pin.sym} 780 1990 0 0 {name=l_MXQ1n_g sig_type=std_logic lab=qpx}
+C {lab_pin.sym} 820 2020 0 1 {name=l_MXQ1n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1990 0 1 {name=l_MXQ1n_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1990 0 0 {name=MXQ1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.680p ad=0.680p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 960 2020 0 1 {name=l_MXQ1p_d sig_type=std_logic lab=qnx}
+C {lab_pin.sym} 920 1990 0 0 {name=l_MXQ1p_g sig_type=std_logic lab=qpx}
+C {lab_pin.sym} 960 1960 0 1 {name=l_MXQ1p_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1990 0 1 {name=l_MXQ1p_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1990 0 0 {name=MXQ2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.340p ad=0.340p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1120 1960 0 1 {name=l_MXQ2n_d sig_type=std_logic lab=qpx}
+C {lab_pin.sym} 1080 1990 0 0 {name=l_MXQ2n_g sig_type=std_logic lab=qnx}
+C {lab_pin.sym} 1120 2020 0 1 {name=l_MXQ2n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1990 0 1 {name=l_MXQ2n_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1990 0 0 {name=MXQ2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.680p ad=0.680p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 2020 0 1 {name=l_MXQ2p_d sig_type=std_logic lab=qpx}
+C {lab_pin.sym} 1220 1990 0 0 {name=l_MXQ2p_g sig_type=std_logic lab=qnx}
+C {lab_pin.sym} 1260 1960 0 1 {name=l_MXQ2p_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1990 0 1 {name=l_MXQ2p_b sig_type=std_logic lab=vdd}

@@ -35,7 +35,7 @@ Figures from .ci/run on a clean clone of commit 4d7abea (2026-12-19). Each is fr
 | startup | at most 2000 ns | 340.1 ns | ss_hot | 22.39 ns | met, schematic |
 | stab | at least 0 ohm | 11.26 ohm | ff_cold | 18.17 ohm | met, schematic |
 
-Every row that is not met, or not built yet, stands in signoff/pending with its reason. The I/Q gain mismatch misses by 0.009 dB in one of 40 samples, and the divider's mismatch sets it. The model and its iip3 and model benches are not built, so those two rows are not measured. The rows cg and s11 ask for the stack extracted, and lna_mixer is not drawn yet, so both are met on the schematic only.
+Every row that is not met, or not built yet, stands in signoff/pending with its reason. The model and its iip3 and model benches are not built, so those two rows are not measured. The rows cg and s11 ask for the stack extracted, and lna_mixer is not drawn yet, so both are met on the schematic only.
 
 The same run prints diagnostics beside the rows (schematic, from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
 
@@ -83,7 +83,7 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 
 The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes.
 
-The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. The divider draws 1.7 mA against the 0.4 mA of the first plan, which the 16 mW power row allows.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 1.7 mA against the 0.4 mA of the first plan, which the 16 mW power row allows.
 
 ## Benches
 

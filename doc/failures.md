@@ -96,3 +96,8 @@ Each entry says what failed and where it showed, the cause, and the fix.
 - Failed: L of 0.2 um through the clock and latch path moved the phase spread only from 0.97 to 0.89 degrees sigma, and L of 0.25 um stopped the division at ss_cold.
 - Cause: threshold spread in the small latch and driver devices dominates the length error, and the longer devices doubled the gate load at the same drive.
 - Fix: the 0.13 um path is kept, and gate area goes into the latches and drivers instead.
+
+## I/Q gain mismatch from the divider
+- Failed: iq in 20 mismatch samples gave 0.509 dB at ss_hot (sample 7) against 0.5 dB, with the phase of that sample only 0.3 degrees off.
+- Cause: i_p and i_n (and q_p and q_n) come from separate driver chains, so mismatch leaves a gap or an overlap between the two phases of one mixer, which changes that mixer's gain.
+- Fix: weak cross-coupled inverters between the first driver stages of each output pair make the pair cross together, which gives 0.215 dB worst and 1 dB more conversion gain.
