@@ -116,6 +116,34 @@ proc fourier::sample_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# Samples inside [start, stop], with interpolated end points
+proc fourier::window {times values start stop} {
+    set window_times [list $start]
+    set window_values [list [sample_at $times $values $start]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend window_times $t
+            lappend window_values $v
+        }
+    }
+    lappend window_times $stop
+    lappend window_values [sample_at $times $values $stop]
+    return [list $window_times $window_values]
+}
+
+# Integral of a sampled signal by the trapezoid rule
+proc fourier::trapezoid {times values} {
+    set sum 0.0
+    set t_prev [lindex $times 0]
+    set v_prev [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($t - $t_prev) * ($v + $v_prev)}]
+        set t_prev $t
+        set v_prev $v
+    }
+    return $sum
+}
+
 # Project a signal on cos and sin at f over [start, stop]
 #
 # The window must hold a whole number of periods, so every other tone that is
@@ -139,36 +167,17 @@ proc fourier::project {times values frequency start stop} {
         error "fourier: window $start to $stop lies outside the data ($first to $last)"
     }
 
-    # Collect the window with interpolated end points
-    set window_times [list $start]
-    set window_values [list [sample_at $times $values $start]]
-    foreach t $times v $values {
-        if {$t > $start && $t < $stop} {
-            lappend window_times $t
-            lappend window_values $v
-        }
-    }
-    lappend window_times $stop
-    lappend window_values [sample_at $times $values $stop]
-
     # Integrate the products by the trapezoid rule
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set in_phase 0.0
-    set quadrature 0.0
-    set t_prev [lindex $window_times 0]
-    set v_prev [lindex $window_values 0]
-    set c_prev [expr {$v_prev * cos($omega * $t_prev)}]
-    set s_prev [expr {$v_prev * sin($omega * $t_prev)}]
-    foreach t [lrange $window_times 1 end] v [lrange $window_values 1 end] {
-        set c [expr {$v * cos($omega * $t)}]
-        set s [expr {$v * sin($omega * $t)}]
-        set step [expr {$t - $t_prev}]
-        set in_phase [expr {$in_phase + 0.5 * $step * ($c + $c_prev)}]
-        set quadrature [expr {$quadrature + 0.5 * $step * ($s + $s_prev)}]
-        set t_prev $t
-        set c_prev $c
-        set s_prev $s
+    lassign [window $times $values $start $stop] window_times window_values
+    set cosine {}
+    set sine {}
+    foreach t $window_times v $window_values {
+        lappend cosine [expr {$v * cos($omega * $t)}]
+        lappend sine [expr {$v * sin($omega * $t)}]
     }
+    set in_phase [trapezoid $window_times $cosine]
+    set quadrature [trapezoid $window_times $sine]
     set span [expr {$stop - $start}]
     set a [expr {2.0 * $in_phase / $span}]
     set b [expr {2.0 * $quadrature / $span}]

@@ -10,10 +10,12 @@
 .csparam t_settle={t_settle} t_stop={t_stop} emf={2*v_side} f_bb={f_bb} f_if={f_if}
 .csparam f_rf={f_rf} vdd_v={vdd} r_term={r_bb_term}
 
-* Baseband termination while the switches commutate: about 1/(2 f_LO2 C_c)
-* plus the switch resistance from each baseband node to the IF side. It is
-* noiseless and open during the transient.
-.param r_bb_term=700
+* Baseband termination while the switches commutate: 1/(2 f_LO2 C_c) plus
+* the switch resistance from each baseband node to the IF side, with the
+* if_mixer's 0.12 pF coupling capacitors and about 150 ohm for an 8 um switch
+* at 0.4 V of overdrive. It is noiseless and open during the transient.
+.param c_couple=0.12p r_switch=150 f_lo2=0.8e9
+.param r_bb_term={1/(2*f_lo2*c_couple) + r_switch}
 
 .include $ROOT/benches/include/port.spice
 .include $ROOT/benches/include/nodeset.spice

@@ -9,20 +9,8 @@ namespace eval startup {
 
 # Mean of a signal over [start, stop] by the trapezoid rule
 proc startup::mean {times values start stop} {
-    set sum 0.0
-    set t_prev $start
-    set v_prev [fourier::sample_at $times $values $start]
-    foreach t $times v $values {
-        if {$t <= $start || $t >= $stop} {
-            continue
-        }
-        set sum [expr {$sum + 0.5 * ($t - $t_prev) * ($v + $v_prev)}]
-        set t_prev $t
-        set v_prev $v
-    }
-    set v_stop [fourier::sample_at $times $values $stop]
-    set sum [expr {$sum + 0.5 * ($stop - $t_prev) * ($v_stop + $v_prev)}]
-    return [expr {$sum / ($stop - $start)}]
+    lassign [fourier::window $times $values $start $stop] window_times window_values
+    return [expr {[fourier::trapezoid $window_times $window_values] / ($stop - $start)}]
 }
 
 # Settling, rest state and quadrature after the LO starts

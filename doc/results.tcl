@@ -21,32 +21,28 @@ proc read_rows {paths} {
     set rows {}
     foreach path $paths {
         set channel [open $path r]
-        set current ""
+        set in_spec 0
         foreach line [split [read $channel] "\n"] {
             set line [string trim $line]
-            if {$line eq {[[spec]]}} {
-                set current [dict create stretch 0 bound {}]
-                lappend rows $current
-                continue
-            }
             if {[string match {\[*} $line]} {
-                set current ""
+                set in_spec [expr {$line eq {[[spec]]}}]
+                if {$in_spec} {
+                    lappend rows [dict create stretch 0 bound {}]
+                }
                 continue
             }
-            if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            if {!$in_spec || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
                 continue
             }
             set value [string trim [regsub {\s+#.*$} $value {}] {"}]
-            set index [expr {[llength $rows] - 1}]
-            set row [lindex $rows $index]
+            set row [lindex $rows end]
             switch -- $key {
                 name - unit { dict set row $key $value }
                 min { dict set row bound [list at_least $value] }
                 max { dict set row bound [list at_most $value] }
                 stretch { dict set row stretch [expr {$value eq "true"}] }
             }
-            lset rows $index $row
-            set current $row
+            lset rows end $row
         }
         close $channel
     }

@@ -61,7 +61,7 @@ FERIT needs ngspice 45 with OSDI, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, 
 
 ## Design
 
-| cell | function | current at tt (block benches) |
+| cell | function | current at tt (schematic, block benches) |
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica | 3.0 mA |
 | lo_buffer | CML buffer for LO1 | 2.0 mA |

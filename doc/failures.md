@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry says what failed and where it showed, the cause, and the fix.
+Each entry says what failed and where it showed, the cause, and the fix. Every figure here is from the named bench on the transistor schematics, run while the cells were designed.
 
 ## Centre-tapped IF coil coupled with the wrong sign
 - Failed: the IF tank of lna_mixer sat near 1.2 GHz with a differential Q of 2.7 in the lna_mixer_s11 block bench.
@@ -101,3 +101,23 @@ Each entry says what failed and where it showed, the cause, and the fix.
 - Failed: iq in 20 mismatch samples gave 0.509 dB at ss_hot (sample 7) against 0.5 dB, with the phase of that sample only 0.3 degrees off.
 - Cause: i_p and i_n (and q_p and q_n) come from separate driver chains, so mismatch leaves a gap or an overlap between the two phases of one mixer, which changes that mixer's gain.
 - Fix: weak cross-coupled inverters between the first driver stages of each output pair make the pair cross together, which gives 0.215 dB worst and 1 dB more conversion gain.
+
+## Wider divider latches and drivers
+- Failed: latches, dummies and output drivers at twice the width (and a variant with one driver stage fewer) gave 2.89 and 3.54 degrees worst of 20 in div2_iq at ss_cold, against 2.82 degrees before.
+- Cause: the worst samples are not set by the latch thresholds alone, since their parts interact rather than add.
+- Fix: the committed sizes were kept, and the output pairs were aligned with cross-coupled inverters instead.
+
+## Stability figure not printed
+- Failed: the stab bench reported its row as not measured.
+- Cause: the second .ac run starts a new plot, so the differential measures were out of reach when the minimum was taken.
+- Fix: the bench keeps the name of the differential plot and reads its measure from there.
+
+## No per-device noise in the noise bench
+- Failed: the nf post-processing found no device entries in the .noise reports.
+- Cause: ngspice writes per-device contributions only when the noise command is given a points-per-summary argument.
+- Fix: every noise command in the nf bench ends with 1.
+
+## Baseband termination not following its formula
+- Failed: the nf bench terminated each baseband node with 700 ohm, a value left from the first guess of a 1 pF coupling capacitor.
+- Cause: the if_mixer coupling capacitors came out at 0.12 pF, which gives 1/(2 f_LO2 C_c) of 5.2 kohm.
+- Fix: the bench computes the termination from the coupling capacitance and the switch resistance.
