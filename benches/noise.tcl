@@ -113,6 +113,11 @@ proc noise::estimate {lna_report if_report bb_reports a_if a_bb_list rs t0 port_
     if {$port_count == 0 || $port_power <= 0} {
         error "noise: no port resistor matched '$port_patterns'"
     }
+    foreach pattern $all_front {
+        if {[lindex [group_power $lna_totals [list $pattern]] 1] == 0} {
+            error "noise: no device matches the front-end pattern '$pattern'"
+        }
+    }
     lassign [group_power $lna_totals $all_front] front_power front_count
     set f_lna [expr {$front_power / $port_power}]
 

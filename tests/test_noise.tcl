@@ -62,6 +62,11 @@ harness::check "no port resistor fails" {
         noise::estimate $lna $if_report [list $bb_hi] 10.0 {20.0} 100.0 290.0 {rsource_*} $front
     }
 }
+harness::check "a front-end pattern that matches no device fails" {
+    harness::raises "*front-end pattern 'n.xrx.xlm.xm9.*'*" {
+        noise::estimate $lna $if_report [list $bb_hi] 10.0 {20.0} 100.0 290.0 $ports [list $front n.xrx.xlm.xm9.*]
+    }
+}
 harness::check "a zero or missing gain fails" {
     harness::raises "*positive*" {noise::estimate $lna $if_report [list $bb_hi] 0.0 {20.0} 100.0 290.0 $ports $front}
     harness::raises "*needs its gain*" {noise::estimate $lna $if_report [list $bb_hi] 10.0 {} 100.0 290.0 $ports $front}
