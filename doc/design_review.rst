@@ -5,7 +5,7 @@ The plan was read before design work by reviewers who had no part in it, each
 working concrete cases by hand at the worst corner. The table keeps each fault
 they could show, its severity, the fix that the design carries and the test or
 run that covers it. Rows 10 and 11 come from a second reading of the plan and
-were taken into the first cut of the receiver.
+were taken into the first cut of the receiver. The figures in the failing cases are hand estimates from that reading, not simulation results, and the last column names the bench or test whose runs cover each case.
 
 .. list-table::
    :header-rows: 1
