@@ -9,7 +9,8 @@ proc baseband::read_windows {path} {
     return [fourier::read_keys $path {wanted v_avail f_bb}]
 }
 
-# Amplitude and phase of the I and Q outputs over one window
+# Amplitude and phase of the I and Q outputs over one window, with the
+# slow settling of the output level fitted out
 proc baseband::tones {table frequency window} {
     if {[llength $window] != 2} {
         error "baseband: a window needs a start and a stop, got '$window'"
@@ -18,7 +19,7 @@ proc baseband::tones {table frequency window} {
     set times [fourier::column $table time]
     set result [dict create]
     foreach name {out_i out_q} {
-        dict set result $name [fourier::project $times [fourier::column $table $name] $frequency $start $stop]
+        dict set result $name [fourier::project_detrended $times [fourier::column $table $name] $frequency $start $stop]
     }
     return $result
 }
@@ -61,6 +62,25 @@ proc baseband::analyse {table windows} {
         dict set figures irr_i_db [lindex $rejection 0]
         dict set figures irr_q_db [lindex $rejection 1]
         dict set figures irr_db [fourier::worst_min $rejection]
+    }
+    return $figures
+}
+
+# Gain of the image path alone, from a run with the image tone only
+proc baseband::image_gains {table windows} {
+    foreach key {image v_avail f_bb} {
+        if {![dict exists $windows $key]} {
+            error "baseband: the window file has no '$key'"
+        }
+    }
+    set available [lindex [dict get $windows v_avail] 0]
+    if {$available <= 0} {
+        error "baseband: available voltage must be positive"
+    }
+    set image [tones $table [lindex [dict get $windows f_bb] 0] [dict get $windows image]]
+    set figures [dict create]
+    foreach name {out_i out_q} side {i q} {
+        dict set figures image_${side}_db [fourier::db [expr {[lindex [dict get $image $name] 0] / $available}]]
     }
     return $figures
 }

@@ -1,7 +1,7 @@
 # Fourier projection over whole periods
 
 namespace eval fourier {
-    namespace export read_table project window_of phase_diff worst_min worst_max db
+    namespace export read_table project project_detrended window_of phase_diff worst_min worst_max db
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
@@ -144,12 +144,8 @@ proc fourier::trapezoid {times values} {
     return $sum
 }
 
-# Project a signal on cos and sin at f over [start, stop]
-#
-# The window must hold a whole number of periods, so every other tone that is
-# a multiple of 1/(stop - start) drops out exactly. Returns amplitude and phase
-# in degrees of v = A cos(2 pi f t + phase).
-proc fourier::project {times values frequency start stop} {
+# Check that [start, stop] is a whole number of periods inside the data
+proc fourier::check_window {times values frequency start stop} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "fourier: time and value lists differ or are too short"
     }
@@ -166,6 +162,20 @@ proc fourier::project {times values frequency start stop} {
     if {$start < $first - $slack || $stop > $last + $slack} {
         error "fourier: window $start to $stop lies outside the data ($first to $last)"
     }
+}
+
+# Amplitude and phase in degrees of a cos(wt) + b sin(wt) as A cos(wt + phase)
+proc fourier::polar {a b} {
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / acos(-1.0)}]]
+}
+
+# Project a signal on cos and sin at f over [start, stop]
+#
+# The window must hold a whole number of periods, so every other tone that is
+# a multiple of 1/(stop - start) drops out exactly. Returns amplitude and phase
+# in degrees of v = A cos(2 pi f t + phase).
+proc fourier::project {times values frequency start stop} {
+    check_window $times $values $frequency $start $stop
 
     # Integrate the products by the trapezoid rule
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
@@ -179,11 +189,75 @@ proc fourier::project {times values frequency start stop} {
     set in_phase [trapezoid $window_times $cosine]
     set quadrature [trapezoid $window_times $sine]
     set span [expr {$stop - $start}]
-    set a [expr {2.0 * $in_phase / $span}]
-    set b [expr {2.0 * $quadrature / $span}]
-    set amplitude [expr {hypot($a, $b)}]
-    set phase [expr {atan2(-$b, $a) * 180.0 / acos(-1.0)}]
-    return [list $amplitude $phase]
+    return [polar [expr {2.0 * $in_phase / $span}] [expr {2.0 * $quadrature / $span}]]
+}
+
+# Project as above with a straight line fitted alongside the tone
+#
+# A slow drift (coupling capacitors still charging from the start state) is
+# close to a ramp over one window, and a ramp is not orthogonal to the sine,
+# so the tone is fitted by least squares on 1, t, cos and sin together.
+proc fourier::project_detrended {times values frequency start stop} {
+    check_window $times $values $frequency $start $stop
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set span [expr {$stop - $start}]
+    lassign [window $times $values $start $stop] window_times window_values
+
+    # Sum the normal equations with trapezoid weights
+    set count [llength $window_times]
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set t [lindex $window_times $k]
+        set left [lindex $window_times [expr {max($k - 1, 0)}]]
+        set right [lindex $window_times [expr {min($k + 1, $count - 1)}]]
+        set weight [expr {0.5 * ($right - $left)}]
+        set basis [list 1.0 [expr {($t - $middle) / $span}] [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
+        set v [lindex $window_values $k]
+        for {set i 0} {$i < 4} {incr i} {
+            set bi [lindex $basis $i]
+            for {set j 0} {$j < 4} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + $weight * $bi * [lindex $basis $j]}]
+            }
+            set normal($i,4) [expr {$normal($i,4) + $weight * $bi * $v}]
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set column 0} {$column < 4} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 4} {incr row} {
+            if {abs($normal($row,$column)) > abs($normal($pivot,$column))} {
+                set pivot $row
+            }
+        }
+        if {abs($normal($pivot,$column)) < 1e-30} {
+            error "fourier: the window holds too few samples for a fit"
+        }
+        for {set j 0} {$j < 5} {incr j} {
+            set swap $normal($column,$j)
+            set normal($column,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < 4} {incr row} {
+            set factor [expr {$normal($row,$column) / $normal($column,$column)}]
+            for {set j $column} {$j < 5} {incr j} {
+                set normal($row,$j) [expr {$normal($row,$j) - $factor * $normal($column,$j)}]
+            }
+        }
+    }
+    for {set row 3} {$row >= 0} {incr row -1} {
+        set sum $normal($row,4)
+        for {set j [expr {$row + 1}]} {$j < 4} {incr j} {
+            set sum [expr {$sum - $normal($row,$j) * $fit($j)}]
+        }
+        set fit($row) [expr {$sum / $normal($row,$row)}]
+    }
+    return [polar $fit(2) $fit(3)]
 }
 
 # Phase of a minus phase of b, wrapped to (-180, 180]

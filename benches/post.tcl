@@ -45,6 +45,13 @@ proc post_baseband {folder} {
     report $figures $names
 }
 
+# Image-path gain of a run with the image tone alone
+proc post_image {folder} {
+    set table [fourier::read_table [file join $folder baseband.dat]]
+    set windows [fourier::read_keys [file join $folder baseband.win] {image v_avail f_bb}]
+    report [baseband::image_gains $table $windows] {image_i_db image_q_db}
+}
+
 # Supply settling and divider quadrature after the LO starts
 proc post_startup {folder} {
     set table [fourier::read_table [file join $folder startup.dat]]
@@ -87,7 +94,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 if {[info commands post_$mode] eq ""} {
-    puts stderr "post: unknown mode '$mode' (baseband, startup or nf)"
+    puts stderr "post: unknown mode '$mode' (baseband, image, startup or nf)"
     exit 1
 }
 if {[catch {post_$mode $env(SIGNOFF_DIR)} message]} {

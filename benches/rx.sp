@@ -4,7 +4,10 @@
 
 * Test signal and windows
 .param v_side=1.414e-3 f_rf=2.408e9 f_image=792e6 f_lo=1.6e9 f_bb=8e6
-.param t_settle=40n t_wanted=250n t_resettle=20n t_image=125n
+* The wanted tone leaves the baseband a tail of about 5 ns time constant
+* once it is cancelled, still 40% of the image output after 20 ns and under
+* 0.1% after 60 ns, so the image window starts 60 ns after the switch.
+.param t_settle=40n t_wanted=250n t_resettle=60n t_image=125n
 .param t_switch={t_settle+t_wanted} t_stop={t_settle+t_wanted+t_resettle+t_image}
 .param a_image={v_side}
 .csparam t_settle={t_settle} t_switch={t_switch} t_image_start={t_switch+t_resettle}

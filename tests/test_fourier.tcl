@@ -82,6 +82,69 @@ harness::check "a window outside the data fails" {
     }
 }
 
+puts "test_fourier: projection with a drift fitted alongside"
+
+# Build a tone riding on a drifting level, as a settling output gives
+proc drifting {times amplitude phase_deg slope} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    foreach t $times {
+        lappend values [expr {$amplitude * cos(2*$pi*8e6*$t + $phase_deg*$pi/180.0)
+            + 0.1 * cos(2*$pi*800e6*$t) - 0.0017 + $slope * $t}]
+    }
+    return $values
+}
+
+harness::check "a drift of 1 mV per 100 ns leaves the tone within 0.1 percent" {
+    set values [drifting $times 1.2e-3 40.0 1e4]
+    lassign [fourier::project_detrended $times $values 8e6 20e-9 145e-9] amplitude phase
+    harness::near $amplitude 1.2e-3 0.001 amplitude
+    harness::close_to $phase 40.0 0.1 phase
+    lassign [fourier::project $times $values 8e6 20e-9 145e-9] plain
+    if {abs($plain - 1.2e-3) < 0.05 * 1.2e-3} {
+        error "the plain projection reads $plain, so the case does not test the drift"
+    }
+}
+
+harness::check "a doubled tone on the same drift reads double" {
+    lassign [fourier::project_detrended $times [drifting $times 2.4e-3 40.0 1e4] 8e6 20e-9 145e-9] amplitude
+    harness::near $amplitude 2.4e-3 0.001 amplitude
+}
+
+harness::check "a drift of either sign gives the same tone" {
+    lassign [fourier::project_detrended $times [drifting $times 1.2e-3 -120.0 -1e4] 8e6 0 125e-9] amplitude phase
+    harness::near $amplitude 1.2e-3 0.001 amplitude
+    harness::close_to $phase -120.0 0.1 phase
+}
+
+harness::check "a sine reads -90 degrees and its negative +90 with the fit" {
+    set sine {}
+    set negative {}
+    foreach t $times {
+        lappend sine [expr {sin(2*$pi*8e6*$t)}]
+        lappend negative [expr {-sin(2*$pi*8e6*$t)}]
+    }
+    lassign [fourier::project_detrended $times $sine 8e6 0 125e-9] amplitude phase
+    harness::close_to $phase -90.0 0.1 "phase of sine"
+    lassign [fourier::project_detrended $times $negative 8e6 0 125e-9] amplitude phase
+    harness::close_to $phase 90.0 0.1 "phase of negated sine"
+}
+
+harness::check "the fit refuses a broken window and one outside the data" {
+    harness::raises "*whole number of periods*" {
+        fourier::project_detrended $times [drifting $times 1e-3 0 0] 8e6 0 100e-9
+    }
+    harness::raises "*outside the data*" {
+        fourier::project_detrended $times [drifting $times 1e-3 0 0] 8e6 200e-9 325e-9
+    }
+}
+
+harness::check "the fit refuses a window with too few samples" {
+    harness::raises "*too few samples*" {
+        fourier::project_detrended {0 125e-9} {0.0 0.0} 8e6 0 125e-9
+    }
+}
+
 puts "test_fourier: worst-of picks"
 harness::check "worst_min in both orders" {
     harness::close_to [fourier::worst_min {24.5 26.0}] 24.5 0 "first lower"
@@ -143,6 +206,15 @@ harness::check "image rejection takes the worse side in both orders" {
     harness::close_to [dict get $figures irr_db] 27.959 0.05 "I worse"
     set figures [baseband::analyse [receiver_table $long_times 0.02 0.02 90.0 0.0004 0.0008] $windows]
     harness::close_to [dict get $figures irr_db] 27.959 0.05 "Q worse"
+}
+
+harness::check "image gain of a run with the image tone alone" {
+    set image_windows [dict create image {290e-9 415e-9} v_avail 1.414e-3 f_bb 8e6]
+    set table [receiver_table $long_times 0.0 0.0 90.0 1.414e-3 0.707e-3]
+    set figures [baseband::image_gains $table $image_windows]
+    harness::close_to [dict get $figures image_i_db] 0.0 0.02 "I at the available voltage"
+    harness::close_to [dict get $figures image_q_db] -6.02 0.02 "Q at half of it"
+    harness::raises "*no 'image'*" {baseband::image_gains $table [dict remove $image_windows image]}
 }
 
 puts "test_fourier: missing and garbled inputs"
