@@ -71,12 +71,16 @@ proc image_check::main {corners} {
             set folder [file join $build ${bench}_$corner]
             file delete -force $folder
             puts "image_check: starting $bench at $corner"
-            set pipe [open "|signoff sim [file join $root benches image_check.toml] $bench --corner $corner --out $folder >& $folder.log" r]
+            set pipe [open "|signoff sim [file join $root benches image_check.toml] $bench --corner $corner --out $folder 2>@1" r]
             lappend jobs $pipe "$bench at $corner" $folder.log
         }
     }
     set failed {}
     foreach {pipe what log} $jobs {
+        set output [read $pipe]
+        set channel [open $log w]
+        puts -nonewline $channel $output
+        close $channel
         if {[catch {close $pipe}]} {
             lappend failed "$what (see $log)"
         }
