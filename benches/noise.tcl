@@ -89,6 +89,94 @@ proc noise::group_power {totals patterns {invert 0}} {
     return [list $power $matched]
 }
 
+# Instances of a subcircuit that belong to the front end, by their nets
+#
+# A device is in the front end when one of its terminals is on a front net
+# and none is on a side net, so the choice holds for the schematic and for an
+# extracted netlist alike, whatever the devices are called. Only the kit
+# devices that make noise are returned: MOS, resistors and MIM capacitors
+# (whose series resistance is noisy).
+proc noise::front_instances {path subckt front_nets side_nets} {
+    if {![file exists $path]} {
+        error "noise: no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines and drop comments
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set noisy {sg13_lv_nmos sg13_lv_pmos rppd rsil rhigh cap_cmim}
+    set inside 0
+    set found 0
+    set instances {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        set head [lindex $fields 0]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq [string tolower $subckt]}]
+            incr found $inside
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $head 0] ne "x"} {
+            continue
+        }
+
+        # Terminals run up to the subcircuit name, which comes before the parameters
+        set words {}
+        foreach field [lrange $fields 1 end] {
+            if {[string first "=" $field] >= 0} {
+                break
+            }
+            lappend words $field
+        }
+        if {[llength $words] < 2} {
+            error "noise: $path has an instance line without terminals: $line"
+        }
+        set model [lindex $words end]
+        if {$model ni $noisy} {
+            continue
+        }
+        set terminals [lrange $words 0 end-1]
+        set on_front 0
+        set on_side 0
+        foreach net $terminals {
+            if {$net in $front_nets} {
+                set on_front 1
+            }
+            if {$net in $side_nets} {
+                set on_side 1
+            }
+        }
+        if {$on_front && !$on_side} {
+            lappend instances $head
+        }
+    }
+    if {$found == 0} {
+        error "noise: $path has no subcircuit $subckt"
+    }
+    if {[llength $instances] == 0} {
+        error "noise: no device of $subckt in $path is on the front-end nets"
+    }
+    return $instances
+}
+
 # Combine the three terms of the estimate
 #
 # F = F_lna + N_if / (4 k T0 Rs A_if^2) + N_bb / (4 k T0 Rs A_bb^2), where

@@ -6,22 +6,16 @@ source [file join $benches baseband.tcl]
 source [file join $benches startup.tcl]
 source [file join $benches noise.tcl]
 
-# Devices of the front end in the noise estimate: the port, the gate, source
-# and trap coils, and in lna_mixer the DC blocks (C1, C2), gate bias (R1, R2),
-# LNA pair (M1, M2), replica (M3, M8, R3, C3), input damping (R8, C10, C11)
-# and trap capacitors with their common-mode resistor (C4, C5, R9)
+# Front end of the noise estimate: the port, the gate, source and trap
+# coils, and the lna_mixer devices on the input, source, trap and replica
+# nets (DC blocks, gate bias, LNA pair, replica, input damping, trap
+# capacitors). The quad, its LO bias and the IF capacitor are left out, and
+# the lna_mixer devices are chosen by their nets in the run's own netlist,
+# so the choice holds for the extracted stack too.
 set port_patterns {rport_p rport_n}
-set front_patterns {
-    r.xrx.xlg_*
-    r.xrx.xls_*
-    r.xrx.xlt_*
-    *.xrx.xlm.xc1.* *.xrx.xlm.xc2.*
-    *.xrx.xlm.xr1.* *.xrx.xlm.xr2.*
-    *.xrx.xlm.xm1.* *.xrx.xlm.xm2.*
-    *.xrx.xlm.xm3.* *.xrx.xlm.xm8.* *.xrx.xlm.xr3.* *.xrx.xlm.xc3.*
-    *.xrx.xlm.xr8.* *.xrx.xlm.xc10.* *.xrx.xlm.xc11.*
-    *.xrx.xlm.xc4.* *.xrx.xlm.xc5.* *.xrx.xlm.xr9.*
-}
+set coil_patterns {r.xrx.xlg_* r.xrx.xls_* r.xrx.xlt_*}
+set front_nets {rf_p rf_n g_p g_n s_p s_n t_p t_n t_c ib rep_d r_rep}
+set side_nets {lo_gp lo_gn lo_p lo_n if_p if_n}
 
 # Print named figures of a dict as "name = value"
 proc report {figures names} {
@@ -62,7 +56,11 @@ proc post_startup {folder} {
 
 # Noise figure estimate from the gains and the four .noise reports
 proc post_nf {folder} {
-    global port_patterns front_patterns
+    global port_patterns coil_patterns front_nets side_nets
+    set front_patterns $coil_patterns
+    foreach instance [noise::front_instances [file join $folder cells.spice] lna_mixer $front_nets $side_nets] {
+        lappend front_patterns "*.xrx.xlm.$instance.*"
+    }
     set keys [fourier::read_keys [file join $folder nf.win] {window emf f_if f_bb rs t0 div_rest_ok}]
     set table [fourier::read_table [file join $folder nf_tran.dat]]
     lassign [dict get $keys window] start stop

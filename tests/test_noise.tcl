@@ -104,4 +104,35 @@ if {[auto_execok ngspice] eq ""} {
     }
 }
 
+puts "test_noise: front-end devices chosen by their nets"
+set front_nets {rf_p rf_n g_p g_n s_p s_n t_p t_n t_c ib rep_d r_rep}
+set side_nets {lo_gp lo_gn lo_p lo_n if_p if_n}
+harness::check "schematic: front devices in, quad, LO bias and IF capacitor out" {
+    set found [lsort [noise::front_instances [file join $cases front_schematic.spice] lna_mixer $front_nets $side_nets]]
+    if {$found ne [lsort {xc1 xr1 xm1 xm8 xc4 xr9}]} {
+        error "found $found"
+    }
+}
+harness::check "extracted: renamed devices chosen the same way, wire capacitors left out" {
+    set found [lsort [noise::front_instances [file join $cases front_extracted.spice] lna_mixer $front_nets $side_nets]]
+    if {$found ne {x0 x2}} {
+        error "found $found"
+    }
+}
+harness::check "a netlist without the cell fails" {
+    harness::raises "*no subcircuit lna_mixer*" {
+        noise::front_instances [file join $cases front_no_lna.spice] lna_mixer $front_nets $side_nets
+    }
+}
+harness::check "a missing netlist fails" {
+    harness::raises "*no netlist*" {
+        noise::front_instances [file join $cases absent.spice] lna_mixer $front_nets $side_nets
+    }
+}
+harness::check "an instance without terminals fails" {
+    harness::raises "*without terminals*" {
+        noise::front_instances [file join $cases front_garbled.spice] lna_mixer $front_nets $side_nets
+    }
+}
+
 exit [harness::summary test_noise]

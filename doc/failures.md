@@ -121,3 +121,24 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the nf bench terminated each baseband node with 700 ohm, a value left from the first guess of a 1 pF coupling capacitor.
 - Cause: the if_mixer coupling capacitors came out at 0.12 pF, which gives 1/(2 f_LO2 C_c) of 5.2 kohm.
 - Fix: the bench computes the termination from the coupling capacitance and the switch resistance.
+
+## Image window read the wanted tone's tail
+- Failed: the rx bench gave 35.2 dB of image rejection at tt and 32.8 dB at ss_hot, against 37.5 and 34.1 dB from the image tone run alone after 300 ns of settling.
+- Cause: once the wanted tone is cancelled the baseband output decays with a time constant of about 5 ns, and 20 ns after the switch the tail was still 41% of the image output on Q. A slow drift of the output level (coupling capacitors still charging) added up to 4% more.
+- Fix: the image window starts 60 ns after the switch, and each projection fits a straight line alongside the tone, which leaves the tail under 0.1% of the image and the rx figure within 0.01 dB of the settled run (doc/image_window.md).
+
+## Input damping moved to a larger source coil
+- Failed: with 7.5 kohm across the gates, 0.115 pF neutralization capacitors and Ls raised from 5.45 to 7.45 nH, the front end's F fell by 0.1 at ss_hot, but the nf bench read 8.0 dB, with the IF gain 2.0 dB lower.
+- Cause: the larger source coil lowers the stage's transconductance, which raises every term after the LNA by 1.6 times.
+- Fix: Ls stays at 5.45 nH.
+
+## Input damping traded for neutralization
+- Failed: 7.5 kohm across the gates with 0.115 pF neutralization capacitors and Ls unchanged gave 1.1 dB more LNA gain and 0.13 less front-end F at ss_hot, but S11 of -6.0 dB and a real part of only +2.7 ohm at ff_cold in a hand deck.
+- Cause: the neutralization scales the degeneration term equally below and in the band, so every ohm of in-band real part that the gate resistor stops giving is lost to the match.
+- Fix: the gate resistor stays at 5 kohm, because the match and stability margins at ff_cold are worth more than 0.13 of F.
+
+## Input damping as feedback resistors
+- Failed: 5 kohm from each gate to its own drain in place of the gate resistor gave the same front-end F (1.84 against 1.85 at tt) with S11 of -8.0 dB.
+- Cause: the LNA drain is the quad's low-impedance source node, so the feedback resistor sees a gain near 1 and acts like a shunt of the same noise.
+- Fix: none kept; the noise margin is taken from the baseband stages instead.
+
