@@ -142,3 +142,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Cause: the LNA drain is the quad's low-impedance source node, so the feedback resistor sees a gain near 1 and acts like a shunt of the same noise.
 - Fix: none kept; the noise margin is taken from the baseband stages instead.
 
+
+## Stack current raised by a third
+- Failed: a replica ratio a third higher (about 4 mA in the stack) moved the nf estimate at ss_hot only from 7.19 to 7.10 dB on the stack schematic without wire loads, and S11 at ff_cold fell to -4.1 dB.
+- Cause: the LNA pair at 7.5 uA/um is near weak inversion, so gm and the gain after it grow slowly with current, while the higher fT lifts the input's real part well above 50 ohm at the fast corner.
+- Fix: the stack stays at 3.0 mA, and the noise margin is taken from the baseband stages.
