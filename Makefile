@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists unit sim signoff pending results test clean
+.PHONY: all netlists unit sim signoff pending results test clean image-check
 
 all: netlists
 
@@ -45,6 +45,10 @@ pending:
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
+# rx image window against the image tone settled alone, outside make test
+image-check: netlists
+	tclsh benches/image_check.tcl tt ss_hot
+
 # README tables from the last whole run
 results:
 	@tclsh doc/results.tcl build/signoff/ferit "$(RUN)"
@@ -53,3 +57,11 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# Block benches at the crossed corners, outside make test
+CROSSED_OUT ?= build/crossed
+
+.PHONY: crossed
+
+crossed: netlists
+	tclsh benches/blocks/crossed.tcl $(CROSSED_OUT)
