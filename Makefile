@@ -32,7 +32,7 @@ sim: netlists
 	@cat build/signoff/ferit.sim.rx/spec/table.md
 
 # Every configuration, whole
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; \
@@ -65,3 +65,22 @@ CROSSED_OUT ?= build/crossed
 
 crossed: netlists
 	tclsh benches/blocks/crossed.tcl $(CROSSED_OUT)
+
+# Drawn lna_mixer: its GDS, and a picture of it for the documents
+LAYOUT := build/layout/lna_mixer.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT)
+
+# Check for the GDS afterwards, because Magic exits 0 when its script fails
+$(LAYOUT): layout/lna_mixer.tcl layout/extblock.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_mixer.tcl < /dev/null
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+layout-png: doc/lna_mixer_layout.png
+
+doc/lna_mixer_layout.png: $(LAYOUT) layout/lna_mixer_png.py
+	$(PYTHON_EXE) layout/lna_mixer_png.py $(LAYOUT) $@

@@ -17,11 +17,11 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=lo_p}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=lo_n}
 C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=if_p}
 C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=if_n}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=29.2u l=29.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=rf_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=g_p}
-T {DC block 3 pF, reactance absorbed in Lg} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+T {DC block 1.28 pF, in series with Lg it tunes out the 55 fF of gate wiring that the drawn stack adds to Cgs} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=29.2u l=29.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l3 sig_type=std_logic lab=rf_n}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l4 sig_type=std_logic lab=g_n}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -31,14 +31,14 @@ T {gate bias, 20 kohm, large against the gate node impedance} 340 50 0 0 0.2 0.2
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l7 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l8 sig_type=std_logic lab=g_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=200u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X as=38.4p ad=38.4p ps=231.5u pd=231.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=200u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X as=41.37p ad=38.03p ps=252.16u pd=227.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=s_p}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {LNA pair, 1.5 mA each at 7.5 uA/um, Cgs resonates with Lg} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M2 l=0.13u w=200u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X as=38.4p ad=38.4p ps=231.5u pd=231.5u
+T {LNA pair, 1.5 mA each at 7.5 uA/um, Cgs resonates with Lg; 72 fingers of 2.78 um, near the replica finger so that the mirror ratio holds, drawn as four interdigitated units} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M2 l=0.13u w=200u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X as=41.37p ad=38.03p ps=252.16u pd=227.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l13 sig_type=std_logic lab=x_n}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=g_n}
@@ -61,7 +61,7 @@ T {quad switch at 1/37.5 scale, holds the replica drain at the LNA drain level} 
 C {sg13g2_pr/rsil.sym} 600 500 0 0 {name=R3 w=0.5u l=192.1u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l25 sig_type=std_logic lab=r_rep}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {75 times the Ls plus Lt series resistance (36 ohm)} 540 550 0 0 0.2 0.2 {}
+T {75 times the Ls plus Lt series resistance (36 ohm); drawn as two 95.4 um segments in series, whose extra contacts keep 2.60 kohm} 540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l27 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -88,26 +88,26 @@ C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R8 w=0.5u l=9.45u model=rppd body=vss 
 C {devices/lab_pin.sym} 400 970 0 1 {name=l39 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 400 1030 0 1 {name=l40 sig_type=std_logic lab=g_n}
 T {differential damping, 2.5 kohm per side, holds Re Zin positive below the band} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=40.24u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l41 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l42 sig_type=std_logic lab=lo_gp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l43 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {quad, four matched switches, 31 uA/um at balance} -60 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+T {quad, four matched switches, 31 uA/um at balance; eight 3 um fingers, drawn as two units each in a common-centroid row} -60 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M5 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=40.24u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l45 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l46 sig_type=std_logic lab=lo_gn}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l47 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M6 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=40.24u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l49 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l50 sig_type=std_logic lab=lo_gp}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l51 sig_type=std_logic lab=x_n}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M7 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=40.24u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l53 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l54 sig_type=std_logic lab=lo_gn}
@@ -137,44 +137,10 @@ C {devices/lab_pin.sym} 1500 -120 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1700 -150 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -180 0 1 {name=l69 sig_type=std_logic lab=vq}
 C {devices/lab_pin.sym} 1700 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=C9 model=cap_cmim w=39.1u l=39.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -700 0 0 {name=C9 model=cap_cmim w=27.635u l=27.635u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -730 0 1 {name=l71 sig_type=std_logic lab=if_p}
 C {devices/lab_pin.sym} 900 -670 0 1 {name=l72 sig_type=std_logic lab=if_n}
-T {IF tank 2.3 pF with the IF coil and 0.2 pF of mixer and wire load per side, 810 MHz} 840 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C20 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l73 sig_type=std_logic lab=g_p}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {wire load estimate} 940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 300 0 0 {name=C21 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1150 270 0 1 {name=l75 sig_type=std_logic lab=g_n}
-C {devices/lab_pin.sym} 1150 330 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C22 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 270 0 1 {name=l77 sig_type=std_logic lab=x_p}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1450 300 0 0 {name=C23 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1450 270 0 1 {name=l79 sig_type=std_logic lab=x_n}
-C {devices/lab_pin.sym} 1450 330 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C24 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l81 sig_type=std_logic lab=if_p}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1750 300 0 0 {name=C25 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1750 270 0 1 {name=l83 sig_type=std_logic lab=if_n}
-C {devices/lab_pin.sym} 1750 330 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 300 0 0 {name=C26 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1900 270 0 1 {name=l85 sig_type=std_logic lab=lo_gp}
-C {devices/lab_pin.sym} 1900 330 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2050 300 0 0 {name=C27 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 2050 270 0 1 {name=l87 sig_type=std_logic lab=lo_gn}
-C {devices/lab_pin.sym} 2050 330 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 300 0 0 {name=C28 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 270 0 1 {name=l89 sig_type=std_logic lab=s_p}
-C {devices/lab_pin.sym} 2200 330 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2350 300 0 0 {name=C29 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2350 270 0 1 {name=l91 sig_type=std_logic lab=s_n}
-C {devices/lab_pin.sym} 2350 330 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 300 0 0 {name=C30 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2500 270 0 1 {name=l93 sig_type=std_logic lab=t_p}
-C {devices/lab_pin.sym} 2500 330 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2650 300 0 0 {name=C31 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2650 270 0 1 {name=l95 sig_type=std_logic lab=t_n}
-C {devices/lab_pin.sym} 2650 330 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {IF tank 2.3 pF with the IF coil and 0.2 pF of mixer and wire load per side, 810 MHz; two anti-parallel halves, so each side carries one bottom plate} 840 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -700 0 0 {name=C12 model=cap_cmim w=27.635u l=27.635u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -730 0 1 {name=l73 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 1100 -670 0 1 {name=l74 sig_type=std_logic lab=if_p}
