@@ -32,7 +32,7 @@ sim: netlists
 	@cat build/signoff/ferit.sim.rx/spec/table.md
 
 # Every configuration, whole
-signoff: netlists layout
+signoff: netlists layout merged
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; \
@@ -79,6 +79,18 @@ $(LAYOUT): layout/lna_mixer.tcl layout/extblock.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_mixer.tcl < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# Extraction for the receiver benches, with the parallel fingers merged
+MERGED := build/merged/lna_mixer.spice
+
+.PHONY: merged
+
+merged: $(MERGED)
+
+$(MERGED): $(LAYOUT) build/cells/lna_mixer.spice layout/merge_fingers.tcl
+	@mkdir -p $(dir $@)
+	signoff extract signoff/lna_mixer.toml lna_mixer
+	tclsh layout/merge_fingers.tcl build/extracted/lna_mixer.spice $@
 
 layout-png: doc/lna_mixer_layout.png
 
