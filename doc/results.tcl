@@ -66,7 +66,7 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
-puts "Figures from $run_name. Each is from the transistor schematics, since no block is drawn yet, and the noise figure is an estimate from .noise."
+puts "Figures from $run_name. The last column says whether a figure comes from the schematics or with the drawn lna_mixer extracted (every other block stays schematic), and the noise figure is an estimate from .noise."
 puts ""
 puts "| row | limit | worst | at | best | status |"
 puts "|---|---|---|---|---|---|"
