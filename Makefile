@@ -96,3 +96,16 @@ layout-png: doc/lna_mixer_layout.png
 
 doc/lna_mixer_layout.png: $(LAYOUT) layout/lna_mixer_png.py
 	$(PYTHON_EXE) layout/lna_mixer_png.py $(LAYOUT) $@
+
+# I/Q balance in 100 mismatch samples at each slow corner, outside make test.
+# The summary is written whatever signoff sim returns, so that samples that
+# miss a row are recorded too, and it fails by itself when samples are lost.
+IQ_SAMPLES := 100
+IQ_JOBS ?= 5
+IQ_OUT ?= build/iq100
+
+.PHONY: iq100
+
+iq100: netlists layout merged
+	-signoff sim -j $(IQ_JOBS) --out $(IQ_OUT) --corner ss_hot,ss_cold --samples $(IQ_SAMPLES) signoff/ferit.toml iq
+	tclsh benches/iq_sweep.tcl $(IQ_OUT) $(IQ_SAMPLES) doc/iq_mismatch.md

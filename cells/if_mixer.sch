@@ -13,22 +13,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Cc_n model=cap_cmim w=9u l=9u m=1 spi
 C {lab_pin.sym} 0 170 0 0 {name=l5 sig_type=std_logic lab=if_n}
 C {lab_pin.sym} 0 230 0 0 {name=l6 sig_type=std_logic lab=x_n}
 T {matched to Cc_p} 20 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=Rx_p w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l9 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 0 430 0 0 {name=l10 sig_type=std_logic lab=vb}
-T {50k: DC path only, switching shunts it} 20 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rx_n w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l13 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 0 630 0 0 {name=l14 sig_type=std_logic lab=vb}
-T {50k: matched to Rx_p} 20 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=Rbb_p w=0.5u l=384u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=Rbb_p w=0.5u l=1920u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l17 sig_type=std_logic lab=bb_p}
 C {lab_pin.sym} 0 830 0 0 {name=l18 sig_type=std_logic lab=vb}
-T {200k: negligible beside the 0.8 kohm baseband source} 20 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rbb_n w=0.5u l=384u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1M: DC for bb, and for x through the switch that is on, with little noise beside the 5 kohm switching source} 20 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rbb_n w=0.5u l=1920u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l21 sig_type=std_logic lab=bb_n}
 C {lab_pin.sym} 0 1030 0 0 {name=l22 sig_type=std_logic lab=vb}
-T {200k: matched to Rbb_p} 20 990 0 0 0.2 0.2 {}
+T {1M: matched to Rbb_p} 20 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=bb_p}

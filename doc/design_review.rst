@@ -5,7 +5,9 @@ The plan was read before design work by reviewers who had no part in it, each
 working concrete cases by hand at the worst corner. The table keeps each fault
 they could show, its severity, the fix that the design carries and the test or
 run that covers it. Rows 10 and 11 come from a second reading of the plan and
-were taken into the first cut of the receiver. The figures in the failing cases are hand estimates from that reading, not simulation results, and the last column names the bench or test whose runs cover each case.
+were taken into the first cut of the receiver. Rows 12 to 15 come from a
+review of the first cut, which ran it whole and read the noise bench's
+per-device report. The figures in the failing cases are hand estimates from that reading, not simulation results, and the last column names the bench or test whose runs cover each case.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +120,53 @@ were taken into the first cut of the receiver. The figures in the failing cases 
        divider output swings rail to rail at 800 MHz with I and Q 90 degrees
        apart.
      - ``startup`` (quadrature_ok) at every corner; ``tests/test_startup.tcl``
+   * - 12
+     - At ss_hot the 5 kohm resistor across the LNA gates adds about 0.42 to
+       F, more than both gate coils, and term_bb is 2.10, led by the bb_amp
+       pMOS pair and the if_mixer's 50 kohm bias resistors. The estimate is
+       6.79 dB against 7 before any extraction loss.
+     - erodes nf
+     - The baseband amplifiers carry twice the current with a wider, shorter
+       input pair, larger bias resistors and smaller coupling capacitors.
+       Three ways of moving the gate damping were tried and are kept in
+       doc/failures.md (a larger source coil, a larger gate resistor with
+       more neutralization, feedback resistors); each cost more in gain,
+       match or stability margin at ff_cold than it saved, so the gate
+       resistor stays.
+     - ``nf`` at every corner on the extracted stack, with the schematic
+       estimate at ss_hot beside it in the README; ``stab`` at every corner
+   * - 13
+     - The iq row's 40 samples have an rms phase error of 1.3 degrees, so the
+       3 degree limit sits near 2.3 sigma and about one part in fifty misses,
+       while the fixed seeds pass at 2.80 degrees.
+     - hides an iq_phase miss
+     - Mismatch confined to one block at a time showed the divider sets the
+       spread, and the divider was resized for it.
+     - ``iq`` in 20 samples at ss_cold and ss_hot in CI; ``make iq100``
+       (100 samples at each, doc/iq_mismatch.md)
+   * - 14
+     - The rx bench's image window started 20 ns after the wanted tone was
+       cancelled, and the wanted tone's tail was still in it, so the bench
+       read 35.2 dB at tt and 32.8 dB at ss_hot against 37.4 and 34.0 dB
+       from the image tone settled alone.
+     - hides irr margin
+     - The image window starts 60 ns after the switch, and each projection
+       fits a straight line alongside the tone to remove the output's slow
+       drift.
+     - ``make image-check`` (doc/image_window.md): rx against the image tone
+       settled 300 ns, within 0.3 dB at tt and ss_hot;
+       ``tests/test_fourier.tcl``
+   * - 15
+     - The locked corners pair slow transistors with worst-case passives and
+       fast ones with best-case passives, so a part is never run at a
+       crossing such as fast and hot at the low supply, or slow transistors
+       with low capacitors.
+     - may hide a corner miss
+     - Every block's shortest bench runs at four crossings, and the receiver
+       benches can run there from benches/crossed_rx.toml. Slow transistors
+       with best-case passives at 1.08 V and 85 C (ss_passive_bcs) give the
+       worst conversion gain and S11 of all, and there the noise figure
+       estimate misses its row on the extracted stack, which stands in
+       signoff/pending.
+     - ``make crossed`` (doc/crossed_corners.md); the receiver benches at
+       ss_passive_bcs with ``signoff sim benches/crossed_rx.toml``
