@@ -45,12 +45,14 @@ meas tran v_lo find v(lo) at=1.5u
 meas tran v_bbi find v(bbi) at=1.5u
 meas tran v_bbq find v(bbq) at=1.5u
 
-* Time every output to 90% from the start of the ramp
+* Time every output to 90% from the start of the ramp, vb to 90% of its
+* own final value, which follows the rppd corner
 meas tran t_lna when i(Vmlna)=18u rise=1
 meas tran t_lo when i(Vmlo)=18u rise=1
 meas tran t_bbi when i(Vmbbi)=9u rise=1
 meas tran t_bbq when i(Vmbbq)=9u rise=1
-meas tran t_vb when v(vb)=0.225 rise=1
+let vb_90 = 0.9*vb_v
+meas tran t_vb when v(vb)=$&vb_90 rise=1
 let up_ns = 1e9*max(max(max(t_lna, t_lo), max(t_bbi, t_bbq)), t_vb)
 echo "up_ns = $&up_ns"
 .endc

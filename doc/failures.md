@@ -147,3 +147,33 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: a replica ratio a third higher (about 4 mA in the stack) moved the nf estimate at ss_hot only from 7.19 to 7.10 dB on the stack schematic without wire loads, and S11 at ff_cold fell to -4.1 dB.
 - Cause: the LNA pair at 7.5 uA/um is near weak inversion, so gm and the gain after it grow slowly with current, while the higher fT lifts the input's real part well above 50 ohm at the fast corner.
 - Fix: the stack stays at 3.0 mA, and the noise margin is taken from the baseband stages.
+
+## Input match lost on the first extraction
+- Failed: the stack bench read S11 of -3.3 to -3.7 dB at every corner on the first drawn lna_mixer.
+- Cause: each gate net carried about 85 fF (the 3 pF DC block's bottom plate, gate rails beside the source rails, long stubs) against the 15 fF that the schematic estimated, which pulled the input resonance down.
+- Fix: gate rails kept apart and nearest the row, a shorter row, and 1.28 pF DC blocks, which in series with Lg tune the wiring out again (-8.55 dB worst).
+
+## Stack current high with wide LNA fingers
+- Failed: rx on the extracted stack gave a stack current of 3.29 mA at tt and 3.62 mA at ss_hot with 5 um fingers.
+- Cause: the mirror ratio depends on the finger width, and the replica is one 3 um finger.
+- Fix: 72 fingers of 2.78 um each side, which gives 3.02 and 3.33 mA.
+
+## Quad sources open in LVS
+- Failed: LVS of the drawn stack showed the quad sources open.
+- Cause: the drawn extension stopped 15 nm short of the generator's shortened metal2 strip.
+- Fix: the extension overlaps the strip by 0.2 um.
+
+## Extracted stack four times slower
+- Failed: rx on the extracted stack took 647 CPU-seconds at tt against 156 on the schematic, which put a landing over its 150 CPU-minute budget.
+- Cause: Magic extracts every finger as a device of its own, 186 MOS in all.
+- Fix: the receiver simulates the extraction with its parallel fingers merged (layout/merge_fingers.tcl, nine MOS), which gives the same cg, irr and stack current to five digits in 245 CPU-seconds.
+
+## Bias bench blind at low resistor corners
+- Failed: bias_op stopped with 'the measure t_vb found nothing' at ss with best-case resistors.
+- Cause: the bench timed vb against a fixed 0.225 V, and vb settles at 0.213 V there.
+- Fix: vb is timed to 90% of its own final value.
+
+## Noise figure at the crossed corner ss_passive_bcs
+- Failed: the nf bench read 7.37 dB at ss, 1.08 V, 85 C with best-case passives on the extracted stack, against 6.43 dB at ss_hot.
+- Cause: the low capacitors put the IF tank at 852 MHz and the trap at 860 MHz while gm is lowest, so the IF gain falls to 10.7 dB and the IF and baseband terms grow by half.
+- Fix: none yet; the case stands in signoff/pending.
