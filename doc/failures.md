@@ -174,6 +174,6 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: vb is timed to 90% of its own final value.
 
 ## Noise figure at the crossed corner ss_passive_bcs
-- Failed: the nf bench read 7.37 dB at ss, 1.08 V, 85 C with best-case passives on the extracted stack, against 6.43 dB at ss_hot.
-- Cause: the low capacitors put the IF tank at 852 MHz and the trap at 860 MHz while gm is lowest, so the IF gain falls to 10.7 dB and the IF and baseband terms grow by half.
+- Failed: the nf bench read 7.63 dB at ss, 1.08 V, 85 C with best-case passives on the extracted stack (commit 738a23b), against 6.76 dB at ss_hot.
+- Cause: the low capacitors put the IF tank at 852 MHz and the trap at 860 MHz while gm is lowest, so the IF gain falls to 10.4 dB against 10.9 dB at ss_hot, and the IF and baseband terms grow.
 - Fix: none yet; the case stands in signoff/pending.
