@@ -165,7 +165,7 @@ proc iq_sweep::report {result limits expected commit date} {
     set lines {}
     lappend lines "# I/Q balance in $expected mismatch samples"
     lappend lines ""
-    lappend lines "The iq bench was run with $expected fixed-seed mismatch samples at each slow corner, on the transistor schematics of commit $commit on $date. Every device of the receiver carries its mismatch, as in the iq_phase and iq_gain rows, whose limits are $phase_limit degrees and $gain_limit dB. You can repeat the run with `make iq100`."
+    lappend lines "The iq bench was run with $expected fixed-seed mismatch samples at each slow corner on commit $commit, on $date, with each block simulated as signoff/ferit.toml gives it. Every device of the receiver carries its mismatch, as in the iq_phase and iq_gain rows, whose limits are $phase_limit degrees and $gain_limit dB. Samples 1 to 20 of each corner are the samples of those rows. You can repeat the run with `make iq100`."
     lappend lines ""
     lappend lines "| corner | samples | phase error rms (deg) | worst (deg) | at | gain mismatch rms (dB) | worst (dB) | at |"
     lappend lines "|---|---|---|---|---|---|---|---|"

@@ -31,7 +31,7 @@ harness::check "samples beyond either limit are listed" {
         error "misses are '$misses'"
     }
     set page [iq_sweep::report $result $limits 2 abc1234 2026-12-21]
-    foreach text {"commit abc1234 on 2026-12-21" "| ss_hot | 1 | 3.200 | 0.1000 |" "| ss_cold | 2 | 0.800 | 0.6000 |" "2 samples miss"} {
+    foreach text {"commit abc1234, on 2026-12-21" "| ss_hot | 1 | 3.200 | 0.1000 |" "| ss_cold | 2 | 0.800 | 0.6000 |" "2 samples miss"} {
         if {[string first $text $page] < 0} {
             error "the page lacks '$text'"
         }
