@@ -37,7 +37,7 @@ Figures from .ci/run on a clean clone of commit 738a23b (2026-12-20). Every rece
 
 Every row that is not met, or not built yet, stands in signoff/pending with its reason. The model and its iip3 and model benches are not built, so those two rows are not measured. The stretch rows s11_stretch and nf_stretch are missed. signoff/lna_mixer.toml ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, s11_stack met at every corner (worst -8.55 dB at ff_cold) and the layout fault caught by LVS. The circuit fault lo2_polarity is caught by cg_tt.
 
-The noise figure estimate at ss_hot is 6.76 dB on the extracted stack and 5.80 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on the same commit), against 6.79 dB in the first cut. Extraction costs 1.9 dB of IF gain at ss_hot (10.9 against 12.8 dB from the port to the IF), which raises the IF and baseband terms by half. The I/Q phase error over the 40 samples of the iq row has an rms of 0.77 degrees (0.75 at ss_hot, 0.78 at ss_cold) against 1.3 in the first cut, with 2.04 degrees worst. The receiver's S11 on the extracted stack holds at the four crossed corners (-9.91 dB at ff_hot_low, -10.65 at ss_cold_high, -8.67 at ss_passive_bcs, -9.84 at ff_passive_wcs, `signoff sim benches/crossed_rx.toml s11` on the same commit). The lna_mixer block benches of `make crossed` run the stack's schematic, whose DC blocks are tuned against the drawn gate wiring, so their S11 reads low there and the receiver figures stand for the stack. At the crossed corner ss_passive_bcs the noise figure estimate misses its row (7.63 dB on the extracted stack, `signoff sim benches/crossed_rx.toml nf --corner ss_passive_bcs` on the same commit), which stands in signoff/pending.
+The noise figure estimate at ss_hot is 6.76 dB on the extracted stack and 5.80 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on the same commit), against 6.79 dB in the first cut. Extraction costs 1.9 dB of IF gain at ss_hot (10.9 against 12.8 dB from the port to the IF), which raises the IF and baseband terms by half. The I/Q phase error over the 40 samples of the iq row has an rms of 0.77 degrees (0.75 at ss_hot, 0.78 at ss_cold) against 1.3 in the first cut, with 2.04 degrees worst. doc/crossed_corners.md (`make crossed` on commit 2ce57f0, whose cells are those of 738a23b) judges each block bench at the locked and the crossed corners against the plan's block budgets. Every block still works at every crossing. The judgements that miss there miss at the locked corners too, where the receiver rows are met: the LO buffer's edges are 120 to 163 ps against the 110 ps that the lna_mixer block bench assumes, since the divider it drives was widened, and its swing falls to 0.47 V at ss_passive_bcs against the plan's 0.5 V. The receiver's S11 on the extracted stack holds at the four crossed corners (-9.91 dB at ff_hot_low, -10.65 at ss_cold_high, -8.67 at ss_passive_bcs, -9.84 at ff_passive_wcs, `signoff sim benches/crossed_rx.toml s11` on the same commit). The lna_mixer block benches of `make crossed` run the stack's schematic, whose DC blocks are tuned against the drawn gate wiring, so their S11 reads low there and the receiver figures stand for the stack. At the crossed corner ss_passive_bcs the noise figure estimate misses its row (7.63 dB on the extracted stack, `signoff sim benches/crossed_rx.toml nf --corner ss_passive_bcs` on the same commit), which stands in signoff/pending.
 
 The same run prints diagnostics beside the rows (from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
 
@@ -80,9 +80,9 @@ These targets build the views and keep the records that are too long for CI:
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.0 mA |
 | lo_buffer | CML buffer for LO1 | 2.0 mA |
-| div2 | CML-to-CMOS converter (two differential amplifiers with a keeper that sets the hysteresis) and a static CMOS master-slave divide-by-two | 1.7 mA |
+| div2 | CML-to-CMOS converter (two differential amplifiers with a keeper that sets the hysteresis) and a static CMOS master-slave divide-by-two | 4.3 mA |
 | if_mixer | double-balanced passive nMOS mixer, AC-coupled from the IF tank | 0 |
-| bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 0.7 mA each |
+| bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 0.74 mA each |
 | bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.09 mA |
 
 The stacked LNA-mixer with its 800 MHz source tanks follows the receiver of "A 2.4GHz 34mW CMOS Transceiver for Frequency-Hopping and Direct-Sequence Applications" (ISSCC, paper 26.6, Figure 26.6.2a), moved to one 1.2 V supply.
@@ -100,7 +100,7 @@ The trap's capacitors meet at a common node that goes to vss through 1 kohm. In 
 
 The baseband amplifier carries 350 uA on each side, twice the first cut, with a 350 um by 0.4 um input pair, 1.75 kohm loads, 400 kohm gate bias resistors and 6 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. That halves the baseband share of the noise figure, which the plan allows for at the slow hot corner.
 
-The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 1.7 mA against the 0.4 mA of the first plan, which the 16 mW power row allows.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.3 mA (div2_iq at tt) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
 
 ## Layout
 
