@@ -133,7 +133,8 @@ per-device report. The figures in the failing cases are hand estimates from that
        more neutralization, feedback resistors); each cost more in gain,
        match or stability margin at ff_cold than it saved, so the gate
        resistor stays. The estimate at ss_hot is 5.80 dB with the stack's
-       schematic and 6.76 dB extracted.
+       schematic and 6.76 dB extracted (commit 738a23b, the CI run
+       and a schematic nf run beside it).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
@@ -142,8 +143,9 @@ per-device report. The figures in the failing cases are hand estimates from that
        while the fixed seeds pass at 2.80 degrees.
      - hides an iq_phase miss
      - Mismatch confined to one block at a time showed the divider sets the
-       spread, and the divider was resized for it. The 40 samples of CI give
-       an rms of 0.77 degrees (2.04 worst), just above the 0.75 aimed at.
+       spread, and the divider was resized for it. The 40 samples of the CI run
+       of commit 738a23b give an rms of 0.77 degrees (2.04 worst), just
+       above the 0.75 aimed at.
      - ``iq`` in 20 samples at ss_cold and ss_hot in CI; ``make iq100``
        (100 samples at each, doc/iq_mismatch.md)
    * - 14

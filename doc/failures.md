@@ -177,3 +177,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the nf bench read 7.63 dB at ss, 1.08 V, 85 C with best-case passives on the extracted stack (commit 738a23b), against 6.76 dB at ss_hot.
 - Cause: the low capacitors put the IF tank at 852 MHz and the trap at 860 MHz while gm is lowest, so the IF gain falls to 10.4 dB against 10.9 dB at ss_hot, and the IF and baseband terms grow.
 - Fix: none yet; the case stands in signoff/pending.
+
+## Noise figure up after the divider was widened
+- Failed: the nf estimate at ss_hot on the extracted stack rose from 6.43 to 6.76 dB when the divider was widened for its phase spread, with the IF gain 0.5 dB lower.
+- Cause: not isolated. The LO buffer drives the quad and the divider, and its rise time at tt went from 107 to 143 ps with the wider divider behind it (lo_buffer_tran), and slower LO1 edges at the quad cost conversion gain and add quad noise.
+- Fix: none landed; the row holds with 0.24 dB to spare, and the crossed corner ss_passive_bcs misses (signoff/pending).
