@@ -11,42 +11,42 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {replica: one of the 35 amplifier fingers, 10 uA sets 350 uA per side} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mp l=0.4u w=350u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X as=68p ad=68p ps=373.6u pd=373.6u
+T {replica: one of the 52 amplifier fingers, 10 uA sets 520 uA per side} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mp l=0.4u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 20 170 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=g_p}
 C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {350u/0.4u at 350 uA: gm 4.8 mS for the noise, 0.75 pF at the gate, 14.6 dB into 1.75k} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mn l=0.4u w=350u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X as=68p ad=68p ps=373.6u pd=373.6u
+T {520u/0.4u at 520 uA, the 1 uA/um of the 350 uA pair: 1.5 times its gm against the baseband noise, 1.1 pF at the gate, L 0.4u keeps the output linear at low Vsd} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mn l=0.4u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 430 0 0 {name=l13 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 20 370 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=g_n}
 C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {matched to Mp, separate instance} 40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rd_p w=2u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rd_p w=2u l=7.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 800 30 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {1.75k: with the outside 10k, out near 0.52 V, leaves Vsd for linearity at 1.08 V} 820 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=Rd_n w=2u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.1k: with the outside 10k, out near 0.52 V, leaves Vsd for linearity at 1.08 V} 820 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=Rd_n w=2u l=7.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l23 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 800 230 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matched to Rd_p} 820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rb_p w=0.5u l=768u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Rb_p w=0.5u l=3072u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l27 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 800 430 0 0 {name=l28 sig_type=std_logic lab=g_p}
-T {400k: its noise current is small beside the 5 kohm switching source, corner near 50 kHz} 820 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=Rb_n w=0.5u l=768u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.6M: its noise current into the 5 kohm switching source stays small, 400k gave a quarter of the baseband noise; corner near 10 kHz} 820 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=Rb_n w=0.5u l=3072u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l31 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 800 630 0 0 {name=l32 sig_type=std_logic lab=g_n}
 T {matched to Rb_p} 820 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cin_p model=cap_cmim w=44.7u l=44.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cin_p model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l35 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1400 30 0 0 {name=l36 sig_type=std_logic lab=g_p}
-T {6 pF: 1 dB loss against the 0.75 pF gate, and Rb Cin of 2.4 us bounds the bias settling} 1420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=Cin_n model=cap_cmim w=44.7u l=44.7u m=2 spiceprefix=X}
+T {9 pF: 1 dB loss against the 1.1 pF gate; Rb Cin of 14 us is the bias corner, which the startup bench checks} 1420 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=Cin_n model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l39 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1400 230 0 0 {name=l40 sig_type=std_logic lab=g_n}
 T {matched to Cin_p} 1420 190 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ C {lab_pin.sym} 2000 30 0 0 {name=l_R5_m sig_type=std_logic lab=vcm}
 C {sg13g2_pr/rppd.sym} 2140 0 0 0 {name=R6 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2140 -30 0 0 {name=l_R6_p sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2140 30 0 0 {name=l_R6_m sig_type=std_logic lab=vss}
-T {pair fully switched by 1.2 V differential, 67 uA/um at 2 mA} 160 240 0 0 0.2 0.2 {}
+T {pair fully switched by 1.2 V differential, 85 uA/um at 2.55 mA} 160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 330 0 0 {name=M1 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=6.6p ad=5.7p ps=40.4u pd=33.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 300 0 1 {name=l_M1_d sig_type=std_logic lab=lo_n}
@@ -45,21 +45,21 @@ C {lab_pin.sym} 360 300 0 1 {name=l_M2_d sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 320 330 0 0 {name=l_M2_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 360 360 0 1 {name=l_M2_s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 330 0 1 {name=l_M2_b sig_type=std_logic lab=vss}
-T {loads 280 ohm, 0.54 V swing at 1.95 mA, rppd for a flat tempco} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 330 0 0 {name=R1 w=4e-6 l=4.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads 230 ohm, 0.6 V swing at 2.55 mA (the top of the plan's 0.5 to 0.6 V, since the quad's conversion gain at the low-resistor corners needs it), rppd for a flat tempco} 1060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 330 0 0 {name=R1 w=4e-6 l=3.32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 300 0 0 {name=l_R1_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 360 0 0 {name=l_R1_m sig_type=std_logic lab=lo_n}
-C {sg13g2_pr/rppd.sym} 1240 330 0 0 {name=R2 w=4e-6 l=4.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 330 0 0 {name=R2 w=4e-6 l=3.32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 300 0 0 {name=l_R2_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 360 0 0 {name=l_R2_m sig_type=std_logic lab=lo_p}
-T {tail mirror 1:88 from the 20 uA reference, L 0.5 um for output resistance} 1960 240 0 0 0.2 0.2 {}
+T {tail mirror 1:118 from the 20 uA reference, for the quad and the divider behind it; L 0.5 um for output resistance} 1960 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 330 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 300 0 1 {name=l_M3_d sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1980 330 0 0 {name=l_M3_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2020 360 0 1 {name=l_M3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 330 0 1 {name=l_M3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 330 0 0 {name=M4 l=0.5u w=176.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X as=34.99p ad=33.52p ps=200.5u pd=190.1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 330 0 0 {name=M4 l=0.5u w=235.2u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X as=34.99p ad=33.52p ps=200.5u pd=190.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2160 300 0 1 {name=l_M4_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 330 0 0 {name=l_M4_g sig_type=std_logic lab=ib}
