@@ -63,7 +63,7 @@ CROSSED_OUT ?= build/crossed
 
 .PHONY: crossed
 
-crossed: netlists
+crossed: netlists layout merged
 	tclsh benches/blocks/crossed.tcl $(CROSSED_OUT)
 
 # Drawn lna_mixer: its GDS, and a picture of it for the documents

@@ -176,9 +176,30 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 ## Noise figure at the crossed corner ss_passive_bcs
 - Failed: the nf bench read 7.63 dB at ss, 1.08 V, 85 C with best-case passives on the extracted stack (commit 738a23b), against 6.76 dB at ss_hot.
 - Cause: the low capacitors put the IF tank at 852 MHz and the trap at 860 MHz while gm is lowest, so the IF gain falls to 10.4 dB against 10.9 dB at ss_hot, and the IF and baseband terms grow.
-- Fix: none yet; the case stands in signoff/pending.
+- Fix: the LO buffer swing is raised to the top of the plan's window and the baseband bias made quieter (next entries); the estimate there is 6.40 dB on commit fd66baf.
 
 ## Noise figure up after the divider was widened
 - Failed: the nf estimate at ss_hot on the extracted stack rose from 6.43 to 6.76 dB when the divider was widened for its phase spread, with the IF gain 0.5 dB lower.
 - Cause: not isolated. The LO buffer drives the quad and the divider, and its rise time at tt went from 107 to 143 ps with the wider divider behind it (lo_buffer_tran), and slower LO1 edges at the quad cost conversion gain and add quad noise.
-- Fix: none landed; the row holds with 0.24 dB to spare, and the crossed corner ss_passive_bcs misses (signoff/pending).
+- Fix: the LO buffer carries 2.55 mA into 230 ohm loads (0.60 V swing and 119 ps rise at tt, against 0.54 V and 143 ps), which with the baseband changes below gives 5.67 dB at ss_hot on commit fd66baf.
+
+## LO swing short at the low-resistor corners
+- Failed: at ss_passive_bcs the LO buffer gave 0.47 V per side (lo_buffer_tran), and the nf bench read an IF gain of 10.37 dB against 10.93 dB at ss_hot.
+- Cause: the buffer's swing is its tail current times rppd loads, and with best-case resistors and the slow tail it fell under the 0.5 V that the quad needs to switch fully, so both switches of a pair conducted longer in each LO period.
+- Fix: tail mirror 1:118 and 230 ohm loads, 0.60 V at tt and 0.49 V at ss_passive_bcs, which gives 11.16 dB of IF gain there (commit fd66baf).
+
+## LO swing alone not enough at ss_passive_bcs
+- Failed: the 0.6 V LO buffer with bb_amp's gate bias resistors at 1.6 Mohm, and bb_amp still at 350 uA per side, read 6.95 dB at ss_passive_bcs, 0.05 dB inside the row (hand variant of commit ce720ea).
+- Cause: the bb_amp pair was still 45% of the baseband noise there, and its load and gain fall with the best-case rppd.
+- Fix: bb_amp at 520 uA per side (520 um pair, 1.1 kohm loads, 9 pF coupling), 6.40 dB there; the receiver draws 14.47 mW at tt against the 16 mW row.
+
+## Larger if_mixer bias resistors
+- Failed: the if_mixer's baseband bias resistors at four times their length (4 Mohm, 7680 um of rppd each) moved the estimate at ss_passive_bcs only from 7.63 to 7.54 dB (hand variant of commit ce720ea).
+- Cause: they were 12% of the baseband noise, and the bb_amp pair and its own gate bias carried most of the rest.
+- Fix: not kept; four such resistors would take about 15000 um2, near the area of the whole drawn stack.
+
+## Start-up slower with the quieter baseband bias
+- Failed: nothing missed, but the startup bench's supply settling at ss_cold grew from 463 to 1014 ns against the 2000 ns row (commit fd66baf).
+- Cause (likely, not isolated): bb_amp's gate settles through its 1.6 Mohm bias resistor against 9 pF of coupling, and bb_amp now carries nearly a fifth of the supply current, so its drift stays outside the 5% window longer.
+- Fix: none needed within the row; a shorter bias time constant would give back the noise margin.
+
