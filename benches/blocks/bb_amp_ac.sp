@@ -32,8 +32,9 @@ echo "idd_ma = $&idd_ma"
 echo "out_dc = $&out_dc"
 echo "sat_margin = $&sat_margin"
 
-* Measure the differential response
-ac dec 40 10k 1g
+* Measure the differential response, from 100 Hz since the 1.6 Mohm gate
+* bias puts the low corner near 10 kHz
+ac dec 40 100 1g
 let gain = vdb(out_p, out_n)
 meas ac gain_db find gain at=8e6
 let gmax = vecmax(gain)

@@ -50,7 +50,7 @@ namespace eval crossed {
         if_mixer {lna_mixer_gain.gain_db if_mixer_tran.cg_db} min 26 dB
             "RF port to baseband, the plan's schematic budget at the worst corner (2 dB above the 24 dB row for extraction)"
         bb_amp bb_amp_ac.out_dc within {0.5 0.20} V
-            "0.5 V design level, the mirrored 175 uA and the rppd load each allowed about 10%"
+            "0.5 V design level, the mirrored 520 uA and the rppd load each allowed about 10%"
         bb_amp bb_amp_ac.sat_margin min 0.1 V
             "input device saturated with room for the output swing"
         bias bias_op.ib_lna_ua within {20 0.10} uA

@@ -79,10 +79,10 @@ These targets build the views and keep the records that are too long for CI:
 | cell | function | current at tt (schematic, block benches) |
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.0 mA |
-| lo_buffer | CML buffer for LO1 | 2.0 mA |
+| lo_buffer | CML buffer for LO1 | 2.55 mA |
 | div2 | CML-to-CMOS converter (two differential amplifiers with a keeper that sets the hysteresis) and a static CMOS master-slave divide-by-two | 4.3 mA |
 | if_mixer | double-balanced passive nMOS mixer, AC-coupled from the IF tank | 0 |
-| bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 0.74 mA each |
+| bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 1.09 mA each |
 | bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.09 mA |
 
 The stacked LNA-mixer with its 800 MHz source tanks follows the receiver of "A 2.4GHz 34mW CMOS Transceiver for Frequency-Hopping and Direct-Sequence Applications" (ISSCC, paper 26.6, Figure 26.6.2a), moved to one 1.2 V supply.
@@ -98,7 +98,9 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 
 The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes.
 
-The baseband amplifier carries 350 uA on each side, twice the first cut, with a 350 um by 0.4 um input pair, 1.75 kohm loads, 400 kohm gate bias resistors and 6 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. That halves the baseband share of the noise figure, which the plan allows for at the slow hot corner.
+The LO buffer carries 2.55 mA into 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider. With the 1.95 mA and 280 ohm it had before, its swing fell to 0.47 V at slow transistors with best-case resistors, which left the quad partly on and cost IF gain; the swing is 0.49 V there now.
+
+The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.4 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
 
 The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.3 mA (div2_iq at tt) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
 

@@ -203,3 +203,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Cause (likely, not isolated): bb_amp's gate settles through its 1.6 Mohm bias resistor against 9 pF of coupling, and bb_amp now carries nearly a fifth of the supply current, so its drift stays outside the 5% window longer.
 - Fix: none needed within the row; a shorter bias time constant would give back the noise margin.
 
+
+## Baseband block bench blind to its low corner
+- Failed: make crossed counted bb_amp_ac as failed at six of eight corners after the gate bias went to 1.6 Mohm (commit 4654b5d).
+- Cause: the bench's sweep started at 10 kHz, and the low corner moved to about 7 to 8 kHz, so the measure of f_low found no crossing.
+- Fix: the sweep starts at 100 Hz (f_low 8.4 kHz at tt).
