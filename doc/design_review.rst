@@ -126,15 +126,16 @@ per-device report. The figures in the failing cases are hand estimates from that
        pMOS pair and the if_mixer's 50 kohm bias resistors. The estimate is
        6.79 dB against 7 before any extraction loss.
      - erodes nf
-     - The baseband amplifiers carry twice the current with a wider, shorter
-       input pair, larger bias resistors and smaller coupling capacitors.
-       Three ways of moving the gate damping were tried and are kept in
-       doc/failures.md (a larger source coil, a larger gate resistor with
-       more neutralization, feedback resistors); each cost more in gain,
-       match or stability margin at ff_cold than it saved, so the gate
-       resistor stays. The estimate at ss_hot is 5.80 dB with the stack's
-       schematic and 6.76 dB extracted (commit 738a23b, the CI run
-       and a schematic nf run beside it).
+     - The baseband amplifiers carry three times the first cut's current
+       (520 uA a side) with 1.6 Mohm gate bias resistors and 9 pF coupling,
+       and the LO buffer drives LO1 with 0.6 V per side at 2.55 mA, so that
+       the quad switches fully at the low-resistor corners. Three ways of
+       moving the gate damping were tried and are kept in doc/failures.md (a
+       larger source coil, a larger gate resistor with more neutralization,
+       feedback resistors); each cost more in gain, match or stability margin
+       at ff_cold than it saved, so the gate resistor stays. The estimate at
+       ss_hot is 5.03 dB with the stack's schematic (signoff sim on commit
+       fd66baf) and @NF_HOT@ dB extracted (@CIRUN@).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
@@ -143,9 +144,11 @@ per-device report. The figures in the failing cases are hand estimates from that
        while the fixed seeds pass at 2.80 degrees.
      - hides an iq_phase miss
      - Mismatch confined to one block at a time showed the divider sets the
-       spread, and the divider was resized for it. The 40 samples of the CI run
-       of commit 738a23b give an rms of 0.77 degrees (2.04 worst), just
-       above the 0.75 aimed at.
+       spread, and the divider was resized for it (rms 0.77 degrees over the
+       row's 40 samples on commit 738a23b). With the stronger LO buffer that
+       followed, ``make iq100`` on commit fd66baf gives an rms of 0.722
+       degrees over 200 samples (0.746 at ss_hot, 0.697 at ss_cold) and 2.25
+       degrees worst, with no sample over 3 degrees.
      - ``iq`` in 20 samples at ss_cold and ss_hot in CI; ``make iq100``
        (100 samples at each, doc/iq_mismatch.md)
    * - 14
@@ -169,8 +172,11 @@ per-device report. The figures in the failing cases are hand estimates from that
      - Every block's shortest bench runs at four crossings, and the receiver
        benches can run there from benches/crossed_rx.toml. Slow transistors
        with best-case passives at 1.08 V and 85 C (ss_passive_bcs) give the
-       worst conversion gain and S11 of all, and there the noise figure
-       estimate misses its row on the extracted stack, which stands in
-       signoff/pending.
+       worst conversion gain and S11 of all. There the noise figure
+       estimate missed its row on the extracted stack (7.63 dB, commit
+       738a23b), because the LO buffer's swing fell to 0.47 V and the quad
+       no longer switched fully; with the LO buffer at 0.6 V and the quieter
+       baseband it is 6.40 dB, and the other crossings give 4.01 to 5.48 dB
+       (signoff sim on commit fd66baf).
      - ``make crossed`` (doc/crossed_corners.md); the receiver benches at
        ss_passive_bcs with ``signoff sim benches/crossed_rx.toml``
