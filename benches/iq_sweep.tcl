@@ -2,6 +2,7 @@
 # I/Q balance over many mismatch samples
 
 package require csv
+source [file join [file dirname [file normalize [info script]]] netlists.tcl]
 
 namespace eval iq_sweep {
     variable figures {iq_phase phase iq_gain gain}
@@ -158,14 +159,14 @@ proc iq_sweep::summarise {samples limits expected} {
 }
 
 # Write the record as a Markdown page
-proc iq_sweep::report {result limits expected commit date} {
+proc iq_sweep::report {result limits expected commit date netlists} {
     set corners [dict get $result corners]
     set phase_limit [dict get $limits iq_phase]
     set gain_limit [dict get $limits iq_gain]
     set lines {}
     lappend lines "# I/Q balance in $expected mismatch samples"
     lappend lines ""
-    lappend lines "The iq bench was run with $expected fixed-seed mismatch samples at each slow corner on commit $commit, on $date, with each block simulated as signoff/ferit.toml gives it. Every device of the receiver carries its mismatch, as in the iq_phase and iq_gain rows, whose limits are $phase_limit degrees and $gain_limit dB. Samples 1 to 20 of each corner are the samples of those rows. You can repeat the run with `make iq100`."
+    lappend lines "The iq bench was run with $expected fixed-seed mismatch samples at each slow corner on commit $commit, on $date, with $netlists. Every device of the receiver carries its mismatch, as in the iq_phase and iq_gain rows, whose limits are $phase_limit degrees and $gain_limit dB. Samples 1 to 20 of each corner are the samples of those rows. You can repeat the run with `make iq100`."
     lappend lines ""
     lappend lines "| corner | samples | phase error rms (deg) | worst (deg) | at | gain mismatch rms (dB) | worst (dB) | at |"
     lappend lines "|---|---|---|---|---|---|---|---|"
@@ -193,6 +194,21 @@ proc iq_sweep::report {result limits expected commit date} {
     return "[join $lines \n]\n"
 }
 
+# Name the netlists of the run's samples, which must all be alike
+proc iq_sweep::run_netlists {folder} {
+    set paths [lsort [glob -nocomplain [file join $folder spec iq * cells.spice]]]
+    if {[llength $paths] == 0} {
+        error "iq_sweep: no cells.spice under [file join $folder spec iq]"
+    }
+    set text [netlists::describe [lindex $paths 0]]
+    foreach path [lrange $paths 1 end] {
+        if {[netlists::describe $path] ne $text} {
+            error "iq_sweep: $path was simulated from other netlists than [lindex $paths 0]"
+        }
+    }
+    return $text
+}
+
 # Name the commit, with a note when the tree differs from it
 proc iq_sweep::commit {} {
     set commit [exec git rev-parse --short HEAD]
@@ -215,10 +231,11 @@ proc iq_sweep::main {arguments} {
     set limits [read_limits signoff/ferit.limits.toml]
     set samples [read_values [file join $folder spec values.csv]]
     set result [summarise $samples $limits $expected]
+    set netlists [run_netlists $folder]
 
     set date [clock format [clock seconds] -format %Y-%m-%d]
     set channel [open $output w]
-    puts -nonewline $channel [report $result $limits $expected [commit] $date]
+    puts -nonewline $channel [report $result $limits $expected [commit] $date $netlists]
     close $channel
     puts "iq_sweep: wrote $output"
 

@@ -30,8 +30,8 @@ harness::check "samples beyond either limit are listed" {
     if {$misses ne {{ss_cold 2 0.8 0.6} {ss_hot 1 3.2 0.1}}} {
         error "misses are '$misses'"
     }
-    set page [iq_sweep::report $result $limits 2 abc1234 2026-12-21]
-    foreach text {"commit abc1234, on 2026-12-21" "| ss_hot | 1 | 3.200 | 0.1000 |" "| ss_cold | 2 | 0.800 | 0.6000 |" "2 samples miss"} {
+    set page [iq_sweep::report $result $limits 2 abc1234 2026-12-21 "lna_mixer from its extraction and bias from their schematics"]
+    foreach text {"commit abc1234, on 2026-12-21, with lna_mixer from its extraction" "| ss_hot | 1 | 3.200 | 0.1000 |" "| ss_cold | 2 | 0.800 | 0.6000 |" "2 samples miss"} {
         if {[string first $text $page] < 0} {
             error "the page lacks '$text'"
         }
@@ -39,7 +39,7 @@ harness::check "samples beyond either limit are listed" {
 }
 harness::check "a set inside the limits says so" {
     set result [iq_sweep::summarise [iq_sweep::read_values [file join $cases iq_order_rising.csv]] $limits 2]
-    set page [iq_sweep::report $result $limits 2 abc1234 2026-12-21]
+    set page [iq_sweep::report $result $limits 2 abc1234 2026-12-21 "lna_mixer from its extraction and bias from their schematics"]
     if {[string first "No sample misses 3.0 degrees or 0.5 dB." $page] < 0} {
         error "the page does not say that every sample holds"
     }
@@ -98,6 +98,19 @@ harness::check "fewer samples than asked for fail" {
 }
 harness::check "a limits file without the I/Q rows fails" {
     harness::raises "*gives no max for iq_phase*" {iq_sweep::read_limits [file join $cases windows.win]}
+}
+
+harness::check "the netlists of a run are named from its samples" {
+    set text [iq_sweep::run_netlists [file join $cases iq_run_alike]]
+    if {$text ne "lna_mixer from its extraction and bias and bb_amp from their schematics"} {
+        error "netlists are '$text'"
+    }
+}
+harness::check "samples simulated from other netlists fail" {
+    harness::raises "*from other netlists*" {iq_sweep::run_netlists [file join $cases iq_run_mixed]}
+}
+harness::check "a run folder without cells fails" {
+    harness::raises "*no cells.spice*" {iq_sweep::run_netlists [file join $cases no_such_run]}
 }
 
 exit [harness::summary test_iq_sweep]
