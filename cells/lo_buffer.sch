@@ -59,7 +59,7 @@ C {lab_pin.sym} 2020 300 0 1 {name=l_M3_d sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1980 330 0 0 {name=l_M3_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2020 360 0 1 {name=l_M3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 330 0 1 {name=l_M3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 330 0 0 {name=M4 l=0.5u w=235.2u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X as=34.99p ad=33.52p ps=200.5u pd=190.1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 330 0 0 {name=M4 l=0.5u w=235.2u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X as=46.16p ad=44.69p ps=263.9u pd=253.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2160 300 0 1 {name=l_M4_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 330 0 0 {name=l_M4_g sig_type=std_logic lab=ib}

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry says what failed and where it showed, the cause, and the fix. Every figure here is from the named bench on the transistor schematics, run while the cells were designed.
+Each entry says what failed and where it showed, the cause, and the fix. Every figure here is from the named bench on the transistor schematics, run while the cells were designed, except where an entry says that the drawn stack was simulated from its extraction (the other blocks are always schematic).
 
 ## Centre-tapped IF coil coupled with the wrong sign
 - Failed: the IF tank of lna_mixer sat near 1.2 GHz with a differential Q of 2.7 in the lna_mixer_s11 block bench.
@@ -184,22 +184,22 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: the LO buffer carries 2.55 mA into 230 ohm loads (0.60 V swing and 119 ps rise at tt, against 0.54 V and 143 ps), which with the baseband changes below gives 5.67 dB at ss_hot on commit fd66baf.
 
 ## LO swing short at the low-resistor corners
-- Failed: at ss_passive_bcs the LO buffer gave 0.47 V per side (lo_buffer_tran), and the nf bench read an IF gain of 10.37 dB against 10.93 dB at ss_hot.
-- Cause: the buffer's swing is its tail current times rppd loads, and with best-case resistors and the slow tail it fell under the 0.5 V that the quad needs to switch fully, so both switches of a pair conducted longer in each LO period.
-- Fix: tail mirror 1:118 and 230 ohm loads, 0.60 V at tt and 0.49 V at ss_passive_bcs, which gives 11.16 dB of IF gain there (commit fd66baf).
+- Failed: at ss_passive_bcs the LO buffer gave 0.47 V per side (lo_buffer_tran, schematic, make crossed on commit 2ce57f0), and the nf bench on the extracted stack read an IF gain of 10.37 dB against 10.93 dB at ss_hot (commit ce720ea, whose cells are those of 738a23b).
+- Cause: the buffer's swing is its tail current times rppd loads, and with best-case resistors and the slow tail it fell under the plan's 0.5 V, so the quad no longer switched fully and both switches of a pair conducted for longer in each LO period.
+- Fix: tail mirror 1:118 and 230 ohm loads, 0.60 V at tt and 0.49 V at ss_passive_bcs (make crossed on commit f27fdcf), which gives 11.16 dB of IF gain there on the extracted stack (commit fd66baf).
 
 ## LO swing alone not enough at ss_passive_bcs
-- Failed: the 0.6 V LO buffer with bb_amp's gate bias resistors at 1.6 Mohm, and bb_amp still at 350 uA per side, read 6.95 dB at ss_passive_bcs, 0.05 dB inside the row (hand variant of commit ce720ea).
+- Failed: the 0.6 V LO buffer with bb_amp's gate bias resistors at 1.6 Mohm, and bb_amp still at 350 uA per side, read 6.95 dB at ss_passive_bcs on the extracted stack, 0.05 dB inside the row (hand variant of commit ce720ea).
 - Cause: the bb_amp pair was still 45% of the baseband noise there, and its load and gain fall with the best-case rppd.
-- Fix: bb_amp at 520 uA per side (520 um pair, 1.1 kohm loads, 9 pF coupling), 6.40 dB there; the receiver draws 14.47 mW at tt against the 16 mW row.
+- Fix: bb_amp at 520 uA per side (520 um pair, 1.1 kohm loads, 9 pF coupling), 6.40 dB there on the extracted stack (commit fd66baf); the receiver draws 14.47 mW at tt against the 16 mW row.
 
 ## Larger if_mixer bias resistors
-- Failed: the if_mixer's baseband bias resistors at four times their length (4 Mohm, 7680 um of rppd each) moved the estimate at ss_passive_bcs only from 7.63 to 7.54 dB (hand variant of commit ce720ea).
+- Failed: the if_mixer's baseband bias resistors at four times their length (4 Mohm, 7680 um of rppd each) moved the estimate at ss_passive_bcs on the extracted stack only from 7.63 to 7.54 dB (hand variant of commit ce720ea).
 - Cause: they were 12% of the baseband noise, and the bb_amp pair and its own gate bias carried most of the rest.
 - Fix: not kept; four such resistors would take about 15000 um2, near the area of the whole drawn stack.
 
 ## Start-up slower with the quieter baseband bias
-- Failed: nothing missed, but the startup bench's supply settling at ss_cold grew from 463 to 1014 ns against the 2000 ns row (commit fd66baf).
+- Failed: nothing missed, but the startup bench's supply settling at ss_cold on the extracted stack grew from 463 ns (CI run of commit 738a23b) to 1014 ns (commit fd66baf) against the 2000 ns row.
 - Cause (likely, not isolated): bb_amp's gate settles through its 1.6 Mohm bias resistor against 9 pF of coupling, and bb_amp now carries nearly a fifth of the supply current, so its drift stays outside the 5% window longer.
 - Fix: none needed within the row; a shorter bias time constant would give back the noise margin.
 
@@ -208,3 +208,13 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: make crossed counted bb_amp_ac as failed at six of eight corners after the gate bias went to 1.6 Mohm (commit 4654b5d).
 - Cause: the bench's sweep started at 10 kHz, and the low corner moved to about 7 to 8 kHz, so the measure of f_low found no crossing.
 - Fix: the sweep starts at 100 Hz (f_low 8.4 kHz at tt).
+
+## Image check without the drawn stack
+- Failed: make image-check on a fresh clone stopped with every run failed, 'there is no file build/merged/lna_mixer.spice' (commit 833c0a6).
+- Cause: the target depended on the netlists alone, while the receiver benches simulate the extracted stack, which make layout and make merged build.
+- Fix: image-check depends on layout and merged, as iq100 and crossed do.
+
+## Stale junction areas on the LO buffer tail
+- Failed: reading the change again showed the LO buffer's tail device widened to 48 fingers (commit fd66baf) with the source and drain areas and perimeters of its former 36.
+- Cause: w and ng were edited without the as, ad, ps and pd that go with them, and no check compares them.
+- Fix: areas and perimeters for 48 fingers of 4.9 um; lo_buffer_tran moved by 0.1 ps at most (tt, ss_passive_bcs, ff_passive_wcs, schematic).
