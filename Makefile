@@ -46,7 +46,7 @@ pending:
 	@cat signoff/pending
 
 # rx image window against the image tone settled alone, outside make test
-image-check: netlists
+image-check: netlists layout merged
 	tclsh benches/image_check.tcl tt ss_hot
 
 # README tables from the last whole run

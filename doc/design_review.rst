@@ -7,7 +7,13 @@ they could show, its severity, the fix that the design carries and the test or
 run that covers it. Rows 10 and 11 come from a second reading of the plan and
 were taken into the first cut of the receiver. Rows 12 to 15 come from a
 review of the first cut, which ran it whole and read the noise bench's
-per-device report. The figures in the failing cases are hand estimates from that reading, not simulation results, and the last column names the bench or test whose runs cover each case.
+per-device report. The figures in the failing cases of rows 1 to 11 are hand
+estimates from the reading of the plan, not simulation results. Those of rows
+12 and 13 come from .ci/run of the landed first cut on a clean clone (its
+cells are those of commit 3b6c506, schematic), and those of row 14 from its rx bench
+against an image tone settled alone in a separate deck. The fix column names
+the run behind each later figure, and the last column names the bench or test
+whose runs cover each case.
 
 .. list-table::
    :header-rows: 1

@@ -35,13 +35,13 @@ Figures from .ci/run on a clean clone of commit d54030e (2026-12-20). Every rece
 | startup | at most 2000 ns | 1015 ns | ss_cold | 69.44 ns | met, schematic |
 | stab | at least 0 ohm | 6.303 ohm | ff_cold | 10.4 ohm | met, schematic |
 
-Every row that is not met, or not built yet, stands in signoff/pending with its reason. The model and its iip3 and model benches are not built, so those two rows are not measured. The stretch rows s11_stretch and nf_stretch are missed. signoff/lna_mixer.toml ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, s11_stack met at every corner (worst -8.55 dB at ff_cold) and the layout fault caught by LVS. The circuit fault lo2_polarity is caught by cg_tt.
+Every row that is not met, or not built yet, stands in signoff/pending with its reason. The model and its iip3 and model benches are not built, so those two rows are not measured. The stretch rows s11_stretch and nf_stretch are missed. signoff/lna_mixer.toml ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, s11_stack met at every corner (worst -8.55 dB at ff_cold) and the layout fault caught by LVS. The circuit fault lo2_polarity is caught by cg_tt. The 'schematic' label that signoff gives the receiver rows is not a failing check, so it has no entry in signoff/pending; the stack is simulated from its extraction in every receiver run, as each run's cells.spice records.
 
-The noise figure estimate at ss_hot is 5.67 dB on the extracted stack and 5.03 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on commit fd66baf, whose cells are those of d54030e), against 6.79 dB in the first cut and 6.76 dB on the extracted stack before the LO buffer and baseband changes of doc/failures.md. Extraction costs 1.6 dB of IF gain at ss_hot (11.6 against 13.3 dB from the port to the IF), which raises the IF and baseband terms. The I/Q phase error over the 40 samples of the iq row has an rms of 0.72 degrees (0.73 at ss_hot, 0.72 at ss_cold), with 1.90 degrees worst. `make iq100` on commit fd66baf (the tree then differed from it only in documents, the pending list, the Makefile and the crossed-corner configuration, none of which the iq bench reads) ran 100 samples at each slow corner: rms 0.722 degrees over all 200 (0.746 at ss_hot, 0.697 at ss_cold), 2.25 degrees and 0.32 dB worst, no sample over a limit (doc/iq_mismatch.md).
+The noise figure estimate at ss_hot is 5.67 dB on the extracted stack and 5.03 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on commit fd66baf, whose cells are those of d54030e), against 6.79 dB in the first cut and 6.76 dB on the extracted stack before the LO buffer and baseband changes of doc/failures.md. Extraction costs 1.6 dB of IF gain at ss_hot (11.6 dB from the port to the IF in the CI run against 13.3 dB in the schematic run), which raises the IF and baseband terms. The I/Q phase error over the 40 samples of the iq row has an rms of 0.72 degrees (0.73 at ss_hot, 0.72 at ss_cold), with 1.90 degrees worst. `make iq100` on commit fd66baf (the tree then differed from it only in documents, the pending list, the Makefile and the crossed-corner configuration, none of which the iq bench reads) ran 100 samples at each slow corner: rms 0.722 degrees over all 200 (0.746 at ss_hot, 0.697 at ss_cold), 2.25 degrees and 0.32 dB worst, no sample over a limit (doc/iq_mismatch.md).
 
 doc/crossed_corners.md (`make crossed` on commit f27fdcf, whose cells are those of d54030e) judges each block bench at the locked and the crossed corners against the plan's block budgets, with the stack's block benches on its extraction. Every block works at every crossing. What misses there: the LO buffer's rise is 112 to 137 ps at six corners against the 110 ps edge that the lna_mixer block bench assumes (the receiver benches drive the quad from the real buffer), its swing is 0.49 V at ss_passive_bcs against the plan's 0.5 V, because the swing is a fixed reference current times rppd loads, and the stack current from an ideal reference is 3.56 mA at ss_hot and 3.33 mA at ff_hot_low against 3.0 mA within 10%, most likely because the replica's rsil follows temperature while the lumped coils' resistance does not (not isolated). The receiver benches at the four crossed corners (`signoff sim benches/crossed_rx.toml` on commit fd66baf) meet every row they were run for: nf 5.48 dB at ff_hot_low, 4.01 at ss_cold_high, 6.40 at ss_passive_bcs and 4.13 at ff_passive_wcs; S11 -9.91, -10.65, -8.67 and -9.84 dB; and at ss_passive_bcs and ff_hot_low, cg 27.89 and 31.19 dB and irr 35.26 and 37.16 dB.
 
-The same run prints diagnostics beside the rows (from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
+The same run (stack extracted) prints diagnostics beside the rows (from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
 
 | corner | stack_ma | f_trap_mhz | f_tank_mhz | nf_lna_db | term_if | term_bb | power_mw |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The same run prints diagnostics beside the rows (from the benches rx, s11 and nf
 | ss_cold | 2.89 | 780 | 772 | 2.17 | 0.62 | 0.34 | 11.31 |
 | ff_cold | 2.80 | 860 | 850 | 2.30 | 0.63 | 0.31 | 17.85 |
 
-The receiver draws 14.5 mW at tt, against 9.0 mW in the first cut, because the baseband amplifiers carry three times the current and the LO buffer a third more for the noise figure, and the divider was widened for its phase spread. The power row is held at tt alone; at ff_cold the receiver draws 17.8 mW. The plan's budget of about 7 mW is exceeded, mostly by the divider (4.2 mA at tt).
+The receiver draws 14.5 mW at tt (CI run of commit d54030e, stack extracted), against 9.0 mW in the first cut, because the baseband amplifiers carry three times the current and the LO buffer a third more for the noise figure, and the divider was widened for its phase spread. The power row is held at tt alone; at ff_cold the receiver draws 17.8 mW. The plan's budget of about 7 mW is exceeded, mostly by the divider (4.2 mA at tt).
 
 ## Getting started
 
@@ -78,14 +78,14 @@ These targets build the views and keep the records that are too long for CI:
 
 ## Design
 
-| cell | function | current at tt (schematic, block benches) |
+| cell | function | current at tt (block benches of `make crossed` on commit f27fdcf; lna_mixer extracted, the rest schematic) |
 |---|---|---|
-| lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.0 mA |
-| lo_buffer | CML buffer for LO1 | 2.55 mA |
+| lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.07 mA |
+| lo_buffer | CML buffer for LO1 | 2.61 mA |
 | div2 | CML-to-CMOS converter (two differential amplifiers with a keeper that sets the hysteresis) and a static CMOS master-slave divide-by-two | 4.2 mA |
 | if_mixer | double-balanced passive nMOS mixer, AC-coupled from the IF tank | 0 |
 | bb_amp | pseudo-differential CS pMOS amplifier with rppd loads | 1.09 mA each |
-| bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.09 mA |
+| bias | mirror distribution from the 10 uA reference, and the switch bias vb | 0.090 mA |
 
 The stacked LNA-mixer with its 800 MHz source tanks follows the receiver of "A 2.4GHz 34mW CMOS Transceiver for Frequency-Hopping and Direct-Sequence Applications" (ISSCC, paper 26.6, Figure 26.6.2a), moved to one 1.2 V supply.
 
@@ -98,13 +98,13 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 | trap coil Lt | 40 nH | 8 | 800 MHz |
 | IF coil, centre-tapped | 5.25 nH per half, k 0.5 | 8 | 810 MHz |
 
-The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes.
+The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes (at least +6.3 ohm, CI run of commit d54030e, stack extracted).
 
-The LO buffer carries 2.55 mA into 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider. With the 1.95 mA and 280 ohm it had before, its swing fell to 0.47 V at slow transistors with best-case resistors, which left the quad partly on and cost IF gain; the swing is 0.49 V there now.
+The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit f27fdcf). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
 
 The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.4 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
 
-The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt, schematic, `make crossed` on commit f27fdcf) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
 
 ## Layout
 
@@ -112,7 +112,7 @@ lna_mixer is drawn by layout/lna_mixer.tcl in Magic with the kit's device genera
 
 ![lna_mixer layout](doc/lna_mixer_layout.png)
 
-The drawn stack is 17878 um2 (about 163 by 110 um), from `signoff run signoff/lna_mixer.toml`, which also holds its S11 row, zero DRC errors, an LVS match and the layout fault. The extraction is capacitance only and adds 487 fF of wiring. The gate nets carry about 53 fF each against the 15 fF that the schematic first estimated, so the DC blocks are 1.28 pF, which in series with Lg tune that wiring out. The receiver benches simulate `signoff extract`'s netlist with its parallel fingers merged (layout/merge_fingers.tcl): Magic gives every finger a device of its own, 186 MOS in all, and the merged nine give the same gain, image rejection and stack current in 40% of the time.
+The drawn stack is 17878 um2 (about 163 by 110 um), from `signoff run signoff/lna_mixer.toml` in the CI run of commit d54030e, which also holds its S11 row, zero DRC errors, an LVS match and the layout fault. The extraction is capacitance only and adds 487 fF of wiring (same run). The gate nets carry about 53 fF each (52.5 and 53.6 fF, summed from `signoff extract` on commit 833c0a6; the stack is unchanged since 738a23b) against the 15 fF that the schematic first estimated, so the DC blocks are 1.28 pF, which in series with Lg tune that wiring out. The receiver benches simulate `signoff extract`'s netlist with its parallel fingers merged (layout/merge_fingers.tcl): Magic gives every finger a device of its own, 186 MOS in all, and the merged nine give the same gain, image rejection and stack current in 40% of the time (rx at tt, 647 against 245 CPU-seconds, run while the stack was drawn, before commit 738a23b; doc/failures.md, 'Extracted stack four times slower').
 
 ## Benches
 
@@ -129,7 +129,7 @@ Every bench is a plain ngspice deck in benches/ that includes spice/ferit_rx.spi
 | stack | lna_mixer alone with its coils and the 100 ohm port, .ac with the LO idle (signoff/lna_mixer.toml) | s11_db |
 | image | the 792 MHz tone alone, settled 300 ns, one baseband period (make image-check) | image_i_db, image_q_db |
 
-The rx bench starts its image window 60 ns after the wanted tone is cancelled, and every projection fits a straight line alongside the tone, because the wanted tone leaves a tail of about 5 ns time constant and the output level still drifts slowly from its start state. doc/image_window.md compares the result with the image tone settled alone.
+The rx bench starts its image window 60 ns after the wanted tone is cancelled, and every projection fits a straight line alongside the tone, because the wanted tone leaves a tail of about 5 ns time constant and the output level still drifts slowly from its start state (found with the settled image run before commit 738a23b, on the schematic; doc/failures.md, 'Image window read the wanted tone's tail'). doc/image_window.md compares the result with the image tone settled alone.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the nf bench holds the quad at balance with the LO idle and adds three terms: the front end from the per-device .noise report, the IF noise over the IF gain, and the baseband noise over the baseband gain, with the baseband nodes terminated as switching terminates them. The port resistors are held at 290 K. Image-band noise is left out.
 
@@ -137,7 +137,7 @@ Block benches in benches/blocks/ were used to size each cell and are not part of
 
 ## CPU time
 
-One 125 ns window of the whole receiver was timed at ss_hot with one ngspice thread while the cells were designed: the rx run took 2.9 CPU-minutes on the schematic. The extracted stack with one device per finger took 647 CPU-seconds for rx at tt, and with its fingers merged 245, which is what the receiver benches now simulate. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low.
+One 125 ns window of the whole receiver was timed at ss_hot with one ngspice thread while the first cut was designed (before commit 3b6c506): the rx run took 2.9 CPU-minutes on the schematic. While the stack was drawn (before commit 738a23b), the extracted stack with one device per finger took 647 CPU-seconds for rx at tt, and with its fingers merged 245, which is what the receiver benches now simulate. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low (schematic, timed while the first cut was designed).
 
 The next table is generated by doc/results.tcl from the same run. The planted fault reran rx at tt once more (142 s), and the whole of .ci/run took 9 minutes on 8 cores with nothing else running.
 
