@@ -233,9 +233,12 @@ proc iq_sweep::main {arguments} {
     set result [summarise $samples $limits $expected]
     set netlists [run_netlists $folder]
 
+    # Name the commit before the page is opened, since a page inside the
+    # tree would otherwise count as an uncommitted change of its own
+    set commit [commit]
     set date [clock format [clock seconds] -format %Y-%m-%d]
     set channel [open $output w]
-    puts -nonewline $channel [report $result $limits $expected [commit] $date $netlists]
+    puts -nonewline $channel [report $result $limits $expected $commit $date $netlists]
     close $channel
     puts "iq_sweep: wrote $output"
 
