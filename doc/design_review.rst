@@ -141,7 +141,7 @@ whose runs cover each case.
        feedback resistors); each cost more in gain, match or stability margin
        at ff_cold than it saved, so the gate resistor stays. The estimate at
        ss_hot is 5.03 dB with the stack's schematic (signoff sim on commit
-       fd66baf) and 5.67 dB extracted (.ci/run on a clean clone of commit d54030e).
+       ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit d54030e).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
@@ -152,9 +152,9 @@ whose runs cover each case.
      - Mismatch confined to one block at a time showed the divider sets the
        spread, and the divider was resized for it (rms 0.77 degrees over the
        row's 40 samples on commit 738a23b). With the stronger LO buffer that
-       followed, ``make iq100`` on commit fd66baf gives an rms of 0.722
-       degrees over 200 samples (0.746 at ss_hot, 0.697 at ss_cold) and 2.25
-       degrees worst, with no sample over 3 degrees.
+       followed, ``make iq100`` on commit ae62b3e gives an rms of 0.716
+       degrees over 200 samples (0.747 at ss_hot, 0.684 at ss_cold) and 2.23
+       degrees worst, with no sample over 3 degrees (stack extracted).
      - ``iq`` in 20 samples at ss_cold and ss_hot in CI; ``make iq100``
        (100 samples at each, doc/iq_mismatch.md)
    * - 14
@@ -183,6 +183,6 @@ whose runs cover each case.
        738a23b), because the LO buffer's swing fell to 0.47 V and the quad
        no longer switched fully; with the LO buffer at 0.6 V and the quieter
        baseband it is 6.40 dB, and the other crossings give 4.01 to 5.48 dB
-       (signoff sim on commit fd66baf).
+       (signoff sim on commit ae62b3e, stack extracted).
      - ``make crossed`` (doc/crossed_corners.md); the receiver benches at
        ss_passive_bcs with ``signoff sim benches/crossed_rx.toml``

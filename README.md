@@ -37,9 +37,9 @@ Figures from .ci/run on a clean clone of commit d54030e (2026-12-20). Every rece
 
 Every row that is not met, or not built yet, stands in signoff/pending with its reason. The model and its iip3 and model benches are not built, so those two rows are not measured. The stretch rows s11_stretch and nf_stretch are missed. signoff/lna_mixer.toml ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, s11_stack met at every corner (worst -8.55 dB at ff_cold) and the layout fault caught by LVS. The circuit fault lo2_polarity is caught by cg_tt. The 'schematic' label that signoff gives the receiver rows is not a failing check, so it has no entry in signoff/pending; the stack is simulated from its extraction in every receiver run, as each run's cells.spice records.
 
-The noise figure estimate at ss_hot is 5.67 dB on the extracted stack and 5.03 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on commit fd66baf, whose cells are those of d54030e), against 6.79 dB in the first cut and 6.76 dB on the extracted stack before the LO buffer and baseband changes of doc/failures.md. Extraction costs 1.6 dB of IF gain at ss_hot (11.6 dB from the port to the IF in the CI run against 13.3 dB in the schematic run), which raises the IF and baseband terms. The I/Q phase error over the 40 samples of the iq row has an rms of 0.72 degrees (0.73 at ss_hot, 0.72 at ss_cold), with 1.90 degrees worst. `make iq100` on commit fd66baf (the tree then differed from it only in documents, the pending list, the Makefile and the crossed-corner configuration, none of which the iq bench reads) ran 100 samples at each slow corner: rms 0.722 degrees over all 200 (0.746 at ss_hot, 0.697 at ss_cold), 2.25 degrees and 0.32 dB worst, no sample over a limit (doc/iq_mismatch.md).
+The noise figure estimate at ss_hot is 5.67 dB on the extracted stack and 5.03 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on commit ae62b3e), against 6.79 dB in the first cut and 6.76 dB on the extracted stack before the LO buffer and baseband changes of doc/failures.md. Extraction costs 1.6 dB of IF gain at ss_hot (11.6 dB from the port to the IF in the CI run against 13.3 dB in the schematic run), which raises the IF and baseband terms. The I/Q phase error over the 40 samples of the iq row has an rms of 0.72 degrees (0.73 at ss_hot, 0.72 at ss_cold), with 1.90 degrees worst. `make iq100` on commit ae62b3e (stack extracted) ran 100 samples at each slow corner: rms 0.716 degrees over all 200 (0.747 at ss_hot, 0.684 at ss_cold), 2.23 degrees and 0.33 dB worst, no sample over a limit (doc/iq_mismatch.md).
 
-doc/crossed_corners.md (`make crossed` on commit f27fdcf, whose cells are those of d54030e) judges each block bench at the locked and the crossed corners against the plan's block budgets, with the stack's block benches on its extraction. Every block works at every crossing. What misses there: the LO buffer's rise is 112 to 137 ps at six corners against the 110 ps edge that the lna_mixer block bench assumes (the receiver benches drive the quad from the real buffer), its swing is 0.49 V at ss_passive_bcs against the plan's 0.5 V, because the swing is a fixed reference current times rppd loads, and the stack current from an ideal reference is 3.56 mA at ss_hot and 3.33 mA at ff_hot_low against 3.0 mA within 10%, most likely because the replica's rsil follows temperature while the lumped coils' resistance does not (not isolated). The receiver benches at the four crossed corners (`signoff sim benches/crossed_rx.toml` on commit fd66baf) meet every row they were run for: nf 5.48 dB at ff_hot_low, 4.01 at ss_cold_high, 6.40 at ss_passive_bcs and 4.13 at ff_passive_wcs; S11 -9.91, -10.65, -8.67 and -9.84 dB; and at ss_passive_bcs and ff_hot_low, cg 27.89 and 31.19 dB and irr 35.26 and 37.16 dB.
+doc/crossed_corners.md (`make crossed` on commit ae62b3e) judges each block bench at the locked and the crossed corners against the plan's block budgets, with the stack's block benches on its extraction. Every block works at every crossing. What misses there: the LO buffer's rise is 112 to 137 ps at six corners against the 110 ps edge that the lna_mixer block bench assumes (the receiver benches drive the quad from the real buffer), its swing is 0.49 V at ss_passive_bcs against the plan's 0.5 V, because the swing is a fixed reference current times rppd loads, and the stack current from an ideal reference is 3.56 mA at ss_hot and 3.33 mA at ff_hot_low against 3.0 mA within 10%, most likely because the replica's rsil follows temperature while the lumped coils' resistance does not (not isolated). The receiver benches at the four crossed corners (`signoff sim benches/crossed_rx.toml` on commit ae62b3e, stack extracted) meet every row they were run for: nf 5.48 dB at ff_hot_low, 4.01 at ss_cold_high, 6.40 at ss_passive_bcs and 4.13 at ff_passive_wcs; S11 -9.91, -10.65, -8.67 and -9.84 dB; and at ss_passive_bcs and ff_hot_low, cg 27.89 and 31.19 dB and irr 35.24 and 37.16 dB.
 
 The same run (stack extracted) prints diagnostics beside the rows (from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
 
@@ -78,7 +78,7 @@ These targets build the views and keep the records that are too long for CI:
 
 ## Design
 
-| cell | function | current at tt (block benches of `make crossed` on commit f27fdcf; lna_mixer extracted, the rest schematic) |
+| cell | function | current at tt (block benches of `make crossed` on commit ae62b3e; lna_mixer extracted, the rest schematic) |
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.07 mA |
 | lo_buffer | CML buffer for LO1 | 2.61 mA |
@@ -100,11 +100,11 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 
 The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the input a negative real part, so the LNA carries 0.1 pF cross-coupled gate-to-drain capacitors and 5 kohm across its gates. The stab bench shows the input's real part positive from 0.5 to 3 GHz in both modes (at least +6.3 ohm, CI run of commit d54030e, stack extracted).
 
-The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit f27fdcf). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
+The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit ae62b3e). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
 
 The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.4 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
 
-The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt, schematic, `make crossed` on commit f27fdcf) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt, schematic, `make crossed` on commit ae62b3e) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
 
 ## Layout
 

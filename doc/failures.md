@@ -218,3 +218,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: reading the change again showed the LO buffer's tail device widened to 48 fingers (commit fd66baf) with the source and drain areas and perimeters of its former 36.
 - Cause: w and ng were edited without the as, ad, ps and pd that go with them, and no check compares them.
 - Fix: areas and perimeters for 48 fingers of 4.9 um; lo_buffer_tran moved by 0.1 ps at most (tt, ss_passive_bcs, ff_passive_wcs, schematic).
+
+## I/Q record marking its own page as a change
+- Failed: make iq100 in a clone of commit ae62b3e wrote that the run was made 'with uncommitted changes', and written again from the same results after the clone's other generated pages were restored, it still did.
+- Cause: benches/iq_sweep.tcl opened doc/iq_mismatch.md for writing before it asked git for the tree's state, so the emptied page counted as a change.
+- Fix: the commit is read before the page is opened; the page of that run was written again from its results with the output outside the tree, which names ae62b3e alone.
