@@ -141,7 +141,7 @@ whose runs cover each case.
        feedback resistors); each cost more in gain, match or stability margin
        at ff_cold than it saved, so the gate resistor stays. The estimate at
        ss_hot is 5.03 dB with the stack's schematic (signoff sim on commit
-       ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit d54030e).
+       ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit 2286393).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
