@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists unit sim signoff pending results test clean image-check
+.PHONY: all netlists model unit sim signoff pending results test clean image-check
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,14 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# Receiver model for OpenVAF
+model: build/ferit_rx.osdi
+
+build/ferit_rx.osdi: model/ferit_rx.va
+	@mkdir -p build
+	openvaf $< -o $@
+	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
+
 # Tests of the measurement code
 unit:
 	tclsh tests/all.tcl
@@ -32,7 +40,7 @@ sim: netlists
 	@cat build/signoff/ferit.sim.rx/spec/table.md
 
 # Every configuration, whole
-signoff: netlists layout merged
+signoff: netlists model layout merged
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; \
@@ -109,3 +117,20 @@ IQ_OUT ?= build/iq100
 iq100: netlists layout merged
 	-signoff sim -j $(IQ_JOBS) --out $(IQ_OUT) --corner ss_hot,ss_cold --samples $(IQ_SAMPLES) signoff/ferit.toml iq
 	tclsh benches/iq_sweep.tcl $(IQ_OUT) $(IQ_SAMPLES) doc/iq_mismatch.md
+
+# Datasheet plots from a sign-off run, outside make test
+PLOT_RUN ?= build/signoff/ferit
+PLOT_NAME ?=
+PLOT_DIR ?= doc
+
+.PHONY: plots
+
+# Update the package lists before installing gnuplot, because a fresh
+# machine may have none
+plots: layout-png
+	@test -n "$(PLOT_NAME)" || { echo 'plots: name the run, e.g. make plots PLOT_NAME="CI of abc1234"'; exit 1; }
+	@command -v gnuplot > /dev/null || { \
+	  echo "plots: installing gnuplot-nox"; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -qq && apt-get install -y -qq gnuplot-nox > /dev/null; }
+	tclsh doc/plots.tcl $(PLOT_RUN) "$(PLOT_NAME)" $(PLOT_DIR)

@@ -1,7 +1,7 @@
 # Fourier projection over whole periods
 
 namespace eval fourier {
-    namespace export read_table project project_detrended window_of phase_diff worst_min worst_max db
+    namespace export read_table project project_detrended project_tones window_of phase_diff worst_min worst_max db
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
@@ -258,6 +258,83 @@ proc fourier::project_detrended {times values frequency start stop} {
         set fit($row) [expr {$sum / $normal($row,$row)}]
     }
     return [polar $fit(2) $fit(3)]
+}
+
+# Project on several tones at once, with a straight line fitted alongside
+#
+# Tones on the window's grid are orthogonal to each other and to a constant,
+# but a ramp is not orthogonal to a sine, so one detrended tone at a time
+# lets a strong tone leak into a weak one through the ramp. Here the ramp
+# is solved against all of them (its Schur complement), and every tone is
+# then corrected by its share of the ramp. Returns {amplitude phase} per
+# frequency, in the order given.
+proc fourier::project_tones {times values frequencies start stop} {
+    if {[llength $frequencies] < 1} {
+        error "fourier: no frequencies to project on"
+    }
+    foreach frequency $frequencies {
+        check_window $times $values $frequency $start $stop
+    }
+    if {[llength [lsort -unique -real $frequencies]] != [llength $frequencies]} {
+        error "fourier: a frequency appears twice in '$frequencies'"
+    }
+    set middle [expr {0.5 * ($start + $stop)}]
+    set span [expr {$stop - $start}]
+    lassign [window $times $values $start $stop] window_times window_values
+    set ramp {}
+    foreach t $window_times {
+        lappend ramp [expr {($t - $middle) / $span}]
+    }
+
+    # Inner products of the signal and the ramp with each basis function
+    set basis_names {constant}
+    set products(constant,v) [trapezoid $window_times $window_values]
+    set products(constant,r) [trapezoid $window_times $ramp]
+    set products(constant,b) $span
+    foreach frequency $frequencies {
+        set omega [expr {2.0 * acos(-1.0) * $frequency}]
+        foreach kind {cos sin} {
+            set weighted_v {}
+            set weighted_r {}
+            set squared {}
+            foreach t $window_times v $window_values r $ramp {
+                set b [expr {$kind eq "cos" ? cos($omega * $t) : sin($omega * $t)}]
+                lappend weighted_v [expr {$v * $b}]
+                lappend weighted_r [expr {$r * $b}]
+                lappend squared [expr {$b * $b}]
+            }
+            set name $kind,$frequency
+            lappend basis_names $name
+            set products($name,v) [trapezoid $window_times $weighted_v]
+            set products($name,r) [trapezoid $window_times $weighted_r]
+            set products($name,b) [trapezoid $window_times $squared]
+        }
+    }
+    set squared_ramp {}
+    set weighted_ramp {}
+    foreach r $ramp v $window_values {
+        lappend squared_ramp [expr {$r * $r}]
+        lappend weighted_ramp [expr {$r * $v}]
+    }
+
+    # Solve for the ramp, then correct each tone
+    set numerator [trapezoid $window_times $weighted_ramp]
+    set denominator [trapezoid $window_times $squared_ramp]
+    foreach name $basis_names {
+        set numerator [expr {$numerator - $products($name,v) * $products($name,r) / $products($name,b)}]
+        set denominator [expr {$denominator - $products($name,r) ** 2 / $products($name,b)}]
+    }
+    if {$denominator <= 1e-12 * $span} {
+        error "fourier: the ramp cannot be told from the tones in this window"
+    }
+    set slope [expr {$numerator / $denominator}]
+    set result {}
+    foreach frequency $frequencies {
+        set a [expr {($products(cos,$frequency,v) - $slope * $products(cos,$frequency,r)) / $products(cos,$frequency,b)}]
+        set b [expr {($products(sin,$frequency,v) - $slope * $products(sin,$frequency,r)) / $products(sin,$frequency,b)}]
+        lappend result [polar $a $b]
+    }
+    return $result
 }
 
 # Phase of a minus phase of b, wrapped to (-180, 180]

@@ -18,6 +18,18 @@ let s11_mag_db = db(s11)
 meas ac s11_db max s11_mag_db from=2.40e9 to=2.48e9
 echo "s11_db = $&s11_db"
 
+* Write S11 over 2 to 3 GHz for the datasheet plot. Points 300 to 500 of
+* the 5 MHz sweep are 2 to 3 GHz, and wrdata wants one scale, so the band
+* is copied into a plot of its own.
+set wr_singlescale
+set wr_vecnames
+set match_plot = $curplot
+setplot new
+let frequency = real({$match_plot}.frequency[300,500])
+let s11_db = {$match_plot}.s11_mag_db[300,500]
+wrdata s11_band.dat s11_db
+setplot $match_plot
+
 * Trap resonance from the impedance below the source coil
 let i_source = (v(xrx.xls_p.mid) - v(xrx.t_p)) / r_source
 let z_trap = mag(v(xrx.t_p) / i_source)

@@ -241,4 +241,41 @@ harness::check "a garbled window file fails" {
     harness::raises "*not a key and numbers*" {baseband::read_windows [file join $cases windows_garbled.win]}
 }
 
+puts "test_fourier: several tones with a drift"
+
+# Strong tone, a weak product 60 dB down, a ramp and an offset
+proc tones_with_ramp {times} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    foreach t $times {
+        lappend values [expr {cos(2*$pi*8e6*$t) + 1e-3 * cos(2*$pi*16e6*$t + 30.0*$pi/180.0)
+            + 0.5 * sin(2*$pi*24e6*$t) + 0.2 + 0.05 * $t / 125e-9}]
+    }
+    return $values
+}
+
+harness::check "weak product beside a strong tone and a ramp within 1 percent" {
+    set times [uneven_grid 0 125e-9 8000]
+    lassign [fourier::project_tones $times [tones_with_ramp $times] {16e6 8e6 24e6} 0 125e-9] weak strong third
+    harness::near [lindex $weak 0] 1e-3 0.01 "weak amplitude"
+    harness::close_to [lindex $weak 1] 30.0 1.0 "weak phase"
+    harness::near [lindex $strong 0] 1.0 0.001 "strong amplitude"
+    harness::near [lindex $third 0] 0.5 0.001 "third amplitude"
+    harness::close_to [lindex $third 1] -90.0 0.1 "third phase"
+}
+
+harness::check "a tone twice in the list fails" {
+    set times [uneven_grid 0 125e-9 2000]
+    harness::raises "*appears twice*" {
+        fourier::project_tones $times [tones_with_ramp $times] {8e6 16e6 8e6} 0 125e-9
+    }
+}
+
+harness::check "a tone off the window's grid fails" {
+    set times [uneven_grid 0 125e-9 2000]
+    harness::raises "*whole number of periods*" {
+        fourier::project_tones $times [tones_with_ramp $times] {8e6 12e6} 0 125e-9
+    }
+}
+
 exit [harness::summary test_fourier]

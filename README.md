@@ -71,6 +71,7 @@ These targets build the views and keep the records that are too long for CI:
 | `make image-check` | runs rx against the image tone settled alone at tt and ss_hot and writes doc/image_window.md |
 | `make crossed` | runs every block bench at four crossed corners and writes doc/crossed_corners.md |
 | `make iq100` | runs iq with 100 mismatch samples at ss_hot and ss_cold and writes doc/iq_mismatch.md |
+| `make plots PLOT_NAME="CI of abc1234"` | draws the datasheet's plots (doc/s11.png, nf_terms.png, iq_phase.png, iip3.png) from the run in build/signoff/ferit (or `PLOT_RUN`) with doc/plots.tcl, each captioned with the run's name, and installs gnuplot-nox where gnuplot is missing |
 
 `.ci/run` installs the Debian packages it uses, checks the tools, and calls `make test`. It needs no HOME of its own, because the Makefile creates the `.xschem` folder that xschem wants.
 
