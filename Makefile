@@ -134,3 +134,14 @@ plots: layout-png
 	  export DEBIAN_FRONTEND=noninteractive; \
 	  apt-get update -qq && apt-get install -y -qq gnuplot-nox > /dev/null; }
 	tclsh doc/plots.tcl $(PLOT_RUN) "$(PLOT_NAME)" $(PLOT_DIR)
+
+# Model swept in power at every corner, outside make test. The record is
+# written whatever signoff sim returns, so that failing corners show in it.
+LIN_OUT ?= build/linearity
+LIN_NAME ?= a run of make linearity
+
+.PHONY: linearity
+
+linearity: netlists model layout merged
+	-signoff sim -j 4 --out $(LIN_OUT) --corner tt,ss_cold,ss_hot,ff_cold signoff/ferit.toml iip3
+	tclsh model/linearity.tcl $(LIN_OUT) doc/linearity.md "$(LIN_NAME)"

@@ -260,13 +260,14 @@ proc fourier::project_detrended {times values frequency start stop} {
     return [polar $fit(2) $fit(3)]
 }
 
-# Project on several tones at once, with a straight line fitted alongside
+# Project on several tones at once, with a slow drift fitted alongside
 #
 # Tones on the window's grid are orthogonal to each other and to a constant,
-# but a ramp is not orthogonal to a sine, so one detrended tone at a time
-# lets a strong tone leak into a weak one through the ramp. Here the ramp
-# is solved against all of them (its Schur complement), and every tone is
-# then corrected by its share of the ramp. Returns {amplitude phase} per
+# but a ramp or a bow is not orthogonal to a sine, so one detrended tone at a
+# time lets a strong tone leak into a weak one through the drift. Here the
+# drift (a straight line and a parabola over the window) is solved against
+# all of them through its Schur complement, and every tone is then
+# corrected by its share of the drift. Returns {amplitude phase} per
 # frequency, in the order given.
 proc fourier::project_tones {times values frequencies start stop} {
     if {[llength $frequencies] < 1} {
@@ -281,60 +282,80 @@ proc fourier::project_tones {times values frequencies start stop} {
     set middle [expr {0.5 * ($start + $stop)}]
     set span [expr {$stop - $start}]
     lassign [window $times $values $start $stop] window_times window_values
-    set ramp {}
+    set line {}
+    set bow {}
     foreach t $window_times {
-        lappend ramp [expr {($t - $middle) / $span}]
+        set r [expr {($t - $middle) / $span}]
+        lappend line $r
+        lappend bow [expr {$r * $r}]
     }
+    set drifts [list $line $bow]
 
-    # Inner products of the signal and the ramp with each basis function
-    set basis_names {constant}
-    set products(constant,v) [trapezoid $window_times $window_values]
-    set products(constant,r) [trapezoid $window_times $ramp]
-    set products(constant,b) $span
+    # Inner products of the signal and the drifts with each basis function
+    set unit {}
+    foreach t $window_times {
+        lappend unit 1.0
+    }
+    set basis [list constant $unit]
     foreach frequency $frequencies {
         set omega [expr {2.0 * acos(-1.0) * $frequency}]
-        foreach kind {cos sin} {
-            set weighted_v {}
-            set weighted_r {}
-            set squared {}
-            foreach t $window_times v $window_values r $ramp {
-                set b [expr {$kind eq "cos" ? cos($omega * $t) : sin($omega * $t)}]
-                lappend weighted_v [expr {$v * $b}]
-                lappend weighted_r [expr {$r * $b}]
-                lappend squared [expr {$b * $b}]
-            }
-            set name $kind,$frequency
-            lappend basis_names $name
-            set products($name,v) [trapezoid $window_times $weighted_v]
-            set products($name,r) [trapezoid $window_times $weighted_r]
-            set products($name,b) [trapezoid $window_times $squared]
+        set cosine {}
+        set sine {}
+        foreach t $window_times {
+            lappend cosine [expr {cos($omega * $t)}]
+            lappend sine [expr {sin($omega * $t)}]
+        }
+        lappend basis cos,$frequency $cosine sin,$frequency $sine
+    }
+    foreach {name vector} $basis {
+        set products($name,b) [inner $window_times $vector $vector]
+        set products($name,v) [inner $window_times $vector $window_values]
+        foreach shape $drifts index {0 1} {
+            set products($name,$index) [inner $window_times $vector $shape]
         }
     }
-    set squared_ramp {}
-    set weighted_ramp {}
-    foreach r $ramp v $window_values {
-        lappend squared_ramp [expr {$r * $r}]
-        lappend weighted_ramp [expr {$r * $v}]
-    }
 
-    # Solve for the ramp, then correct each tone
-    set numerator [trapezoid $window_times $weighted_ramp]
-    set denominator [trapezoid $window_times $squared_ramp]
-    foreach name $basis_names {
-        set numerator [expr {$numerator - $products($name,v) * $products($name,r) / $products($name,b)}]
-        set denominator [expr {$denominator - $products($name,r) ** 2 / $products($name,b)}]
+    # Solve the 2 by 2 system for the drift, then correct each tone
+    foreach i {0 1} {
+        set right($i) [inner $window_times [lindex $drifts $i] $window_values]
+        foreach j {0 1} {
+            set matrix($i,$j) [inner $window_times [lindex $drifts $i] [lindex $drifts $j]]
+        }
     }
-    if {$denominator <= 1e-12 * $span} {
-        error "fourier: the ramp cannot be told from the tones in this window"
+    foreach {name vector} $basis {
+        foreach i {0 1} {
+            set right($i) [expr {$right($i) - $products($name,$i) * $products($name,v) / $products($name,b)}]
+            foreach j {0 1} {
+                set matrix($i,$j) [expr {$matrix($i,$j) - $products($name,$i) * $products($name,$j) / $products($name,b)}]
+            }
+        }
     }
-    set slope [expr {$numerator / $denominator}]
+    set determinant [expr {$matrix(0,0) * $matrix(1,1) - $matrix(0,1) * $matrix(1,0)}]
+    if {abs($determinant) <= 1e-15 * $span * $span} {
+        error "fourier: the drift cannot be told from the tones in this window"
+    }
+    set drift(0) [expr {($right(0) * $matrix(1,1) - $right(1) * $matrix(0,1)) / $determinant}]
+    set drift(1) [expr {($matrix(0,0) * $right(1) - $matrix(1,0) * $right(0)) / $determinant}]
     set result {}
     foreach frequency $frequencies {
-        set a [expr {($products(cos,$frequency,v) - $slope * $products(cos,$frequency,r)) / $products(cos,$frequency,b)}]
-        set b [expr {($products(sin,$frequency,v) - $slope * $products(sin,$frequency,r)) / $products(sin,$frequency,b)}]
-        lappend result [polar $a $b]
+        set coefficients {}
+        foreach kind {cos sin} {
+            set name $kind,$frequency
+            lappend coefficients [expr {($products($name,v) - $drift(0) * $products($name,0)
+                - $drift(1) * $products($name,1)) / $products($name,b)}]
+        }
+        lappend result [polar {*}$coefficients]
     }
     return $result
+}
+
+# Trapezoid inner product of two sampled functions
+proc fourier::inner {times a b} {
+    set product {}
+    foreach x $a y $b {
+        lappend product [expr {$x * $y}]
+    }
+    return [trapezoid $times $product]
 }
 
 # Phase of a minus phase of b, wrapped to (-180, 180]

@@ -5,21 +5,21 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mrep l=0.4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mrep l=0.55u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {replica: one of the 52 amplifier fingers, 10 uA sets 520 uA per side} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mp l=0.4u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mp l=0.55u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 20 170 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=g_p}
 C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {520u/0.4u at 520 uA, the 1 uA/um of the 350 uA pair: 1.5 times its gm against the baseband noise, 1.1 pF at the gate, L 0.4u keeps the output linear at low Vsd} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mn l=0.4u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
+T {520u at 520 uA, the 1 uA/um of the 350 uA pair: 1.5 times its gm against the baseband noise. L 0.55u for the intercept, which the output conductance's curvature sets: 0.30 V per tone at the input at 0.4u, 0.52 V at 0.55u (ss_hot) for 1.1 dB of gain; 0.6u sits on a null of the third-order term that moves with the corner} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mn l=0.55u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 430 0 0 {name=l13 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 20 370 0 0 {name=l14 sig_type=std_logic lab=vdd}
@@ -45,7 +45,7 @@ T {matched to Rb_p} 820 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cin_p model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l35 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1400 30 0 0 {name=l36 sig_type=std_logic lab=g_p}
-T {9 pF: 1 dB loss against the 1.1 pF gate; Rb Cin of 14 us is the bias corner, which the startup bench checks} 1420 -10 0 0 0.2 0.2 {}
+T {9 pF: about 1.3 dB loss against the 1.5 pF gate; Rb Cin of 14 us is the bias corner, which the startup bench checks} 1420 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=Cin_n model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l39 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1400 230 0 0 {name=l40 sig_type=std_logic lab=g_n}

@@ -16,38 +16,7 @@ foreach needed [list [file join $spec values.csv] signoff/ferit.limits.toml sign
     }
 }
 
-# Read the rows of the specification and the project from the configuration
-proc read_rows {paths} {
-    set rows {}
-    foreach path $paths {
-        set channel [open $path r]
-        set in_spec 0
-        foreach line [split [read $channel] "\n"] {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                set in_spec [expr {$line eq {[[spec]]}}]
-                if {$in_spec} {
-                    lappend rows [dict create stretch 0 bound {}]
-                }
-                continue
-            }
-            if {!$in_spec || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-                continue
-            }
-            set value [string trim [regsub {\s+#.*$} $value {}] {"}]
-            set row [lindex $rows end]
-            switch -- $key {
-                name - unit { dict set row $key $value }
-                min { dict set row bound [list at_least $value] }
-                max { dict set row bound [list at_most $value] }
-                stretch { dict set row stretch [expr {$value eq "true"}] }
-            }
-            lset rows end $row
-        }
-        close $channel
-    }
-    return $rows
-}
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # Collect every figure by row
 set channel [open [file join $spec values.csv] r]
@@ -102,6 +71,10 @@ foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
     foreach run_folder [lsort [glob -nocomplain -type d -directory $bench_folder *]] {
         set command [file join $run_folder run.log.cmd]
         set log [file join $run_folder run.log]
+        if {![file exists $command]} {
+            set command [file join $run_folder command.log.cmd]
+            set log [file join $run_folder command.log]
+        }
         if {![file exists $command] || ![file exists $log]} {
             continue
         }

@@ -59,33 +59,67 @@ proc blocks::key {keys name {index 0}} {
 # levels is a list of {input_f1_amplitude input_f2_amplitude start} and the
 # output is projected at f1, f2, 2 f1 - f2 and 2 f2 - f1 in each window.
 proc blocks::two_tone {table name levels f1 f2 length {companions {}}} {
+    set measured {}
+    foreach level $levels {
+        lassign $level input_1 input_2 start
+        lappend measured [list $input_1 $input_2 [two_tone_phasors $table $name $f1 $f2 $start $length $companions]]
+    }
+    return [two_tone_fit $name $measured]
+}
+
+# Phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 over one window
+proc blocks::two_tone_phasors {table name f1 f2 start length {companions {}}} {
+    set products [list $f1 $f2 [expr {2*$f1 - $f2}] [expr {2*$f2 - $f1}]]
+    set second [list [expr {$f2 - $f1}] [expr {2*$f1}] [expr {2*$f2}] [expr {$f1 + $f2}]]
+    return [tones $table $name $products $start $length [concat $second $companions]]
+}
+
+# Intercept and sign from {input_1 input_2 {fund_1 fund_2 im3_low im3_high}} per level
+proc blocks::two_tone_fit {name measured} {
     set lower {}
     set upper {}
     set signs {}
-    set products [list $f1 $f2 [expr {2*$f1 - $f2}] [expr {2*$f2 - $f1}]]
-    set second [list [expr {$f2 - $f1}] [expr {2*$f1}] [expr {2*$f2}] [expr {$f1 + $f2}]]
-    foreach level $levels {
-        lassign $level input_1 input_2 start
-        set input_db [expr {([fourier::db $input_1] + [fourier::db $input_2]) / 2}]
-        lassign [tones $table $name $products $start $length [concat $second $companions]] \
-            fund_1 fund_2 im3_low im3_high
-        foreach phasor [list $fund_1 $fund_2 $im3_low $im3_high] {
+    foreach level $measured {
+        lassign $level input_1 input_2 phasors
+        lassign $phasors fund_1 fund_2 im3_low im3_high
+        foreach phasor $phasors {
             if {[lindex $phasor 0] <= 0} {
                 error "blocks: $name has no output at one of its two-tone products"
             }
         }
+        set input_db [expr {([fourier::db $input_1] + [fourier::db $input_2]) / 2}]
         lappend lower [list $input_db [fourier::db [lindex $fund_1 0]] [fourier::db [lindex $im3_low 0]]]
         lappend upper [list $input_db [fourier::db [lindex $fund_2 0]] [fourier::db [lindex $im3_high 0]]]
-        lappend signs [ip3fit::sign_of_cubic $fund_1 $fund_2 $im3_low]
+        # A product near quadrature (a cubic with memory) counts as compressive,
+        # so that in the model it adds to the other stages' products
+        if {[catch {ip3fit::sign_of_cubic $fund_1 $fund_2 $im3_low} sign]} {
+            set sign -1
+        }
+        lappend signs $sign
     }
     set fit [ip3fit::worst [ip3fit::intercept $lower] [ip3fit::intercept $upper]]
-    if {[llength [lsort -unique $signs]] != 1} {
-        error "blocks: $name changes the sign of its cubic between levels ($signs)"
-    }
-    dict set fit sign [lindex $signs 0]
+    dict set fit sign [lindex $signs end]
+    dict set fit signs $signs
     dict set fit lower $lower
     dict set fit upper $upper
     return $fit
+}
+
+# Remove from an output product what its input already carried at that product
+#
+# A block's input node is never a clean two-tone, because the block's own
+# nonlinear input loads its source. The path's gain at the product is taken
+# as at the neighbouring tone, so the input's product is passed through at
+# that gain and subtracted.
+proc blocks::deembed {output_product input_product output_tone input_tone} {
+    set pi [expr {acos(-1.0)}]
+    lassign $output_product a_out p_out
+    lassign $input_product a_in p_in
+    set gain [expr {[lindex $output_tone 0] / [lindex $input_tone 0]}]
+    set shift [expr {[lindex $output_tone 1] - [lindex $input_tone 1]}]
+    set x [expr {$a_out * cos($p_out*$pi/180) - $gain * $a_in * cos(($p_in + $shift)*$pi/180)}]
+    set y [expr {$a_out * sin($p_out*$pi/180) - $gain * $a_in * sin(($p_in + $shift)*$pi/180)}]
+    return [list [expr {hypot($x, $y)}] [expr {atan2($y, $x) * 180 / $pi}]]
 }
 
 # RF section: wanted and image gains, tank shape and intercept at the IF
@@ -104,6 +138,12 @@ proc blocks::rf_figures {folder} {
     if {$wanted <= 0 || $image <= 0} {
         error "blocks: the RF section has no IF output"
     }
+    lassign [dict get $keys want] start
+    set mixer_gains {}
+    foreach name {bbi_d bbq_d} {
+        lappend mixer_gains [expr {[amplitude $table $name [expr {$f_rf - $f_lo - $f_lo / 2}] $start $length \
+            $lo_products] / $wanted}]
+    }
 
     set levels {}
     foreach pair {pair_1 pair_2 pair_3} {
@@ -115,6 +155,7 @@ proc blocks::rf_figures {folder} {
     set figures [dict create]
     dict set figures a_rf [expr {$wanted / $available}]
     dict set figures a_image [expr {$image / $available_image}]
+    dict set figures a_if [fourier::worst_min $mixer_gains]
     dict set figures iip3_rf [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_rf [dict get $fit sign]
     dict set figures iip3_rf_dbm [dbv_to_dbm [dict get $fit iip3_db]]
@@ -128,7 +169,7 @@ proc blocks::rf_figures {folder} {
 # IF mixers: IF to baseband-node gain and intercept, worse of I and Q
 proc blocks::if_figures {folder} {
     set keys [fourier::read_keys [file join $folder if_block.keys] \
-        {gain pair_1 pair_2 pair_3 window tones}]
+        {gain pair_1 pair_2 pair_3 window tones power_mw}]
     set table [fourier::read_table [file join $folder if_block.dat]]
     set length [key $keys window]
     lassign [dict get $keys tones] f_if f_one f_two f_lo2
@@ -146,23 +187,33 @@ proc blocks::if_figures {folder} {
 
     set f1 [expr {$f_one - $f_lo2}]
     set f2 [expr {$f_two - $f_lo2}]
-    set levels {}
+    set images [list [expr {$f_lo2 - $f1}] [expr {$f_lo2 - $f2}]]
+    set measured [dict create bbi_d {} bbq_d {}]
     foreach pair {pair_1 pair_2 pair_3} {
         set start [key $keys $pair]
-        lassign [tones $table if_d [list $f_one $f_two] $start $length \
-            [concat [list [expr {2*$f_one - $f_two}] [expr {2*$f_two - $f_one}] [expr {$f_lo2 - $f1}] [expr {$f_lo2 - $f2}]] $lo_products]] \
-            tone_1 tone_2
-        lappend levels [list [lindex $tone_1 0] [lindex $tone_2 0] $start]
+        lassign [two_tone_phasors $table if_d $f_one $f_two $start $length [concat $images $lo_products]] \
+            if_1 if_2 if_low if_high
+        foreach name {bbi_d bbq_d} {
+            lassign [two_tone_phasors $table $name $f1 $f2 $start $length $lo_products] \
+                bb_1 bb_2 bb_low bb_high
+            set bb_low [deembed $bb_low $if_low $bb_1 $if_1]
+            set bb_high [deembed $bb_high $if_high $bb_2 $if_2]
+            dict lappend measured $name [list [lindex $if_1 0] [lindex $if_2 0] \
+                [list $bb_1 $bb_2 $bb_low $bb_high]]
+        }
     }
-    set fit_i [two_tone $table bbi_d $levels $f1 $f2 $length $lo_products]
-    set fit_q [two_tone $table bbq_d $levels $f1 $f2 $length $lo_products]
+    set fit_i [two_tone_fit bbi_d [dict get $measured bbi_d]]
+    set fit_q [two_tone_fit bbq_d [dict get $measured bbq_d]]
     set fit [expr {[dict get $fit_q iip3_db] < [dict get $fit_i iip3_db] ? $fit_q : $fit_i}]
 
     set figures [dict create]
-    dict set figures a_if [fourier::worst_min $gains]
+    dict set figures a_if_resistive [fourier::worst_min $gains]
     dict set figures iip3_if [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_if [dict get $fit sign]
     dict set figures fit_if $fit
+    foreach block {lna_mixer lo_buffer div2 bb_amp bias} value [dict get $keys power_mw] {
+        dict set figures power_${block}_mw $value
+    }
     return $figures
 }
 
@@ -181,14 +232,16 @@ proc blocks::bb_figures {folder} {
         error "blocks: no baseband test tone"
     }
 
-    set levels {}
+    set measured {}
     foreach pair {pair_1 pair_2 pair_3} {
         set start [key $keys $pair]
-        lassign [tones $table in_d [list $f_one $f_two] $start $length \
-            [list [expr {2*$f_one - $f_two}] [expr {2*$f_two - $f_one}] [expr {$f_two - $f_one}]]] tone_1 tone_2
-        lappend levels [list [lindex $tone_1 0] [lindex $tone_2 0] $start]
+        lassign [two_tone_phasors $table in_d $f_one $f_two $start $length] in_1 in_2 in_low in_high
+        lassign [two_tone_phasors $table out_d $f_one $f_two $start $length] out_1 out_2 out_low out_high
+        set out_low [deembed $out_low $in_low $out_1 $in_1]
+        set out_high [deembed $out_high $in_high $out_2 $in_2]
+        lappend measured [list [lindex $in_1 0] [lindex $in_2 0] [list $out_1 $out_2 $out_low $out_high]]
     }
-    set fit [two_tone $table out_d $levels $f_one $f_two $length]
+    set fit [two_tone_fit out_d $measured]
 
     set g_out [key $keys g_out]
     if {$g_out <= 0} {

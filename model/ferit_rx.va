@@ -47,8 +47,8 @@ module ferit_rx(vdd, vss, rf_p, rf_n, lo1_p, lo1_n, lo2i_p, lo2i_n, lo2q_p, lo2q
     parameter real f_bb_node = 200e6 from (0:inf);
 
     // Switching: the LO ports drive the mixers through a steep tanh
-    parameter real v_lo1 = 0.05 from (0:inf);
-    parameter real v_lo2 = 0.1 from (0:inf);
+    parameter real v_lo1 = 0.15 from (0:inf);
+    parameter real v_lo2 = 0.3 from (0:inf);
 
     // Noise: the three terms of the noise factor (front end, IF, baseband)
     parameter real f_lna = 2 from [1:inf);

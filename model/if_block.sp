@@ -2,28 +2,28 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/ferit_rx.spice
 
-* The IF mixers run in the whole receiver with the RF port idle, driven by
-* a test current into the IF nodes. Their source is then the real IF tank
-* and stack, their LO the real divider behind lo_buffer, and their load the
-* baseband amplifiers with the output loads.
-
-* Test currents (per tone, differential) and windows
-* Tones at 24 and 32 MHz from LO2 keep each product on a bin of its own
+* Tones at 24 and 32 MHz from LO2 keep each product on a bin of its own.
+* Test levels are differential, per tone, at the source's open circuit.
 .param f_lo=1.6e9 f_if=808e6 f_one=824e6 f_two=832e6
-.param i_gain=40u i_1=60u i_2=107u i_3=190u
-.param t_settle=40n t_window=125n t_guard=20n t_ramp=1n
+.param a_gain=40m a_1=60m a_2=107m a_3=190m
+* The baseband nodes settle with about 7 ns (1/(2 f_LO2 C_c) against the
+* amplifier's input), so each level step is followed by 60 ns before its
+* window, which leaves under 0.3% of the step.
+.param t_settle=40n t_window=125n t_guard=60n t_ramp=1n
 .param t_w1={t_settle} t_w2={t_w1+t_window+t_guard} t_w3={t_w2+t_window+t_guard}
 .param t_w4={t_w3+t_window+t_guard} t_stop={t_w4+t_window}
 .csparam t_w1={t_w1} t_w2={t_w2} t_w3={t_w3} t_w4={t_w4} t_window={t_window} t_stop={t_stop}
 .csparam f_if={f_if} f_one={f_one} f_two={f_two} f_lo2={f_lo/2}
 
-* Supply and bias reference
+* Supplies, one for each block, and the bias reference
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
-
-* RF port idle, two 50 ohm halves
-Rport_p rf_p 0 50 temp=-10.15
-Rport_n rf_n 0 50 temp=-10.15
+Vdd_lm vdd_lm 0 {vdd}
+Vdd_lo vdd_lo 0 {vdd}
+Vdd_div vdd_div 0 {vdd}
+Vdd_bb vdd_bb 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Iref vdd_bias iref 10u
+xbias vdd_bias 0 iref ib_lna ib_lo ib_bbi ib_bbq vb bias
 
 * LO1, 0.6 V peak to peak open circuit per side, 40 ps 10-90% edges
 Vlo_p elo_p 0 pulse(-0.3 0.3 0 50p 50p {0.5/f_lo-50p} {1/f_lo})
@@ -31,27 +31,87 @@ Vlo_n elo_n 0 pulse(-0.3 0.3 {0.5/f_lo} 50p 50p {0.5/f_lo-50p} {1/f_lo})
 Rlo_p elo_p lo_in_p 50
 Rlo_n elo_n lo_in_n 50
 
-* IF test current in the stack's place: one tone, then two at three levels
-Venv_one env_one 0 pwl(0 {i_gain} {t_w2-t_guard} {i_gain} {t_w2-t_guard+t_ramp} 0)
-Venv_pair env_pair 0 pwl(0 0 {t_w2-t_guard} 0 {t_w2-t_guard+t_ramp} {i_1}
-+ {t_w3-t_guard} {i_1} {t_w3-t_guard+t_ramp} {i_2}
-+ {t_w4-t_guard} {i_2} {t_w4-t_guard+t_ramp} {i_3})
-Bif xrx.if_n xrx.if_p i = v(env_one)*sin(6.283185307*{f_if}*time)
-+ + v(env_pair)*(sin(6.283185307*{f_one}*time) + sin(6.283185307*{f_two}*time))
+* LO path as in the receiver. The stack runs with its coils and an idle
+* port as lo_buffer's other load, its IF on a coil of its own.
+xlob vdd_lo 0 ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
+xdiv vdd_div 0 lo_p lo_n i_p i_n q_p q_n div2
+xlm vdd_lm 0 ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n stack_p stack_n lna_mixer
+Rport_p g_p 0 50
+Rport_n g_n 0 50
+xls_p s_p t_p coil l={ls_source} q={q_source} f={f_band}
+xls_n s_n t_n coil l={ls_source} q={q_source} f={f_band}
+xlt_p t_p 0 coil l={lt_trap} q={q_trap} f={f_image}
+xlt_n t_n 0 coil l={lt_trap} q={q_trap} f={f_image}
+xlif stack_p stack_n vdd_lm coil_ct l={lif_half} q={q_if} f={f_if} k={kif}
 
-.include $ROOT/benches/include/receiver.spice
-.include $ROOT/benches/include/nodeset.spice
+* IF source at vdd, about the IF tank's resonant impedance per side (the RF
+* section's bench reads 470 ohm differential at ss_hot)
+Venv_one env_one 0 pwl(0 {a_gain/2} {t_w2-t_guard} {a_gain/2} {t_w2-t_guard+t_ramp} 0)
+Venv_pair env_pair 0 pwl(0 0 {t_w2-t_guard} 0 {t_w2-t_guard+t_ramp} {a_1/2}
++ {t_w3-t_guard} {a_1/2} {t_w3-t_guard+t_ramp} {a_2/2}
++ {t_w4-t_guard} {a_2/2} {t_w4-t_guard+t_ramp} {a_3/2})
+Bif_p e_p vdd v = v(env_one)*sin(6.283185307*{f_if}*time)
++ + v(env_pair)*(sin(6.283185307*{f_one}*time) + sin(6.283185307*{f_two}*time))
+Eif_n e_n vdd e_p vdd -1
+Rif_p e_p if_p 235
+Rif_n e_n if_n 235
+
+* IF mixers and baseband amplifiers with the output loads
+xmi 0 if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
+xmq 0 if_p if_n q_p q_n vb bbq_p bbq_n if_mixer
+xbbi vdd_bb 0 ib_bbi bbi_p bbi_n out_ip out_in bb_amp
+xbbq vdd_bb 0 ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
+Rload_ip out_ip 0 10k
+Cload_ip out_ip 0 1p
+Rload_in out_in 0 10k
+Cload_in out_in 0 1p
+Rload_qp out_qp 0 10k
+Cload_qp out_qp 0 1p
+Rload_qn out_qn 0 10k
+Cload_qn out_qn 0 1p
+
+* Wire loads as in the receiver
+xw_lo_p lo_p 0 cparasitic C=20f
+xw_lo_n lo_n 0 cparasitic C=20f
+xw_if_p if_p 0 cparasitic C=20f
+xw_if_n if_n 0 cparasitic C=20f
+xw_i_p i_p 0 cparasitic C=10f
+xw_i_n i_n 0 cparasitic C=10f
+xw_q_p q_p 0 cparasitic C=10f
+xw_q_n q_n 0 cparasitic C=10f
+xw_bbi_p bbi_p 0 cparasitic C=5f
+xw_bbi_n bbi_n 0 cparasitic C=5f
+xw_bbq_p bbq_p 0 cparasitic C=5f
+xw_bbq_n bbq_n 0 cparasitic C=5f
+
+* Divider converter in one of its rest states
+.nodeset v(xdiv.ap)={vdd} v(xdiv.an)=0
+.csparam vdd_v={vdd}
 
 .options reltol=1e-3
 
 .control
-save xrx.if_p xrx.if_n xrx.bbi_p xrx.bbi_n xrx.bbq_p xrx.bbq_n
+save if_p if_n bbi_p bbi_n bbq_p bbq_n vdd_lm#branch vdd_lo#branch vdd_div#branch vdd_bb#branch vdd_bias#branch
 tran 5p $&t_stop 0 20p
+
+* Power of each block over the gain window
+let t_end = t_w1 + t_window
+meas tran i_lm avg vdd_lm#branch from=$&t_w1 to=$&t_end
+meas tran i_lo avg vdd_lo#branch from=$&t_w1 to=$&t_end
+meas tran i_div avg vdd_div#branch from=$&t_w1 to=$&t_end
+meas tran i_bb avg vdd_bb#branch from=$&t_w1 to=$&t_end
+meas tran i_bias avg vdd_bias#branch from=$&t_w1 to=$&t_end
+let p_lna_mixer = -1e3 * vdd_v * i_lm
+let p_lo_buffer = -1e3 * vdd_v * i_lo
+let p_div2 = -1e3 * vdd_v * i_div
+let p_bb_amp = -1e3 * vdd_v * i_bb
+let p_bias = -1e3 * vdd_v * i_bias
+
 set wr_singlescale
 set wr_vecnames
-let if_d = v(xrx.if_p) - v(xrx.if_n)
-let bbi_d = v(xrx.bbi_p) - v(xrx.bbi_n)
-let bbq_d = v(xrx.bbq_p) - v(xrx.bbq_n)
+let if_d = v(if_p) - v(if_n)
+let bbi_d = v(bbi_p) - v(bbi_n)
+let bbq_d = v(bbq_p) - v(bbq_n)
 wrdata if_block.dat if_d bbi_d bbq_d
 echo "gain $&t_w1" > if_block.keys
 echo "pair_1 $&t_w2" >> if_block.keys
@@ -59,5 +119,6 @@ echo "pair_2 $&t_w3" >> if_block.keys
 echo "pair_3 $&t_w4" >> if_block.keys
 echo "window $&t_window" >> if_block.keys
 echo "tones $&f_if $&f_one $&f_two $&f_lo2" >> if_block.keys
+echo "power_mw $&p_lna_mixer $&p_lo_buffer $&p_div2 $&p_bb_amp $&p_bias" >> if_block.keys
 .endc
 .end

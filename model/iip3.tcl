@@ -3,7 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 
-set levels_dbm {-45 -40 -35 -30}
+set levels_dbm {-55 -51 -47 -43}
 set f_one 2.408e9
 set f_two 2.410e9
 set t_settle 60e-9
@@ -91,6 +91,7 @@ proc main {} {
     puts [format "iip3_bb_stage_dbm = %.4f" $stage_bb]
     puts [format "a_rf_db = %.4f" [fourier::db $a_rf]]
     puts [format "a_if_db = %.4f" [fourier::db $a_if]]
+    puts [format "a_if_resistive_db = %.4f" [fourier::db [dict get $figures a_if_resistive]]]
     puts [format "a_bb_db = %.4f" [fourier::db [dict get $figures a_bb]]]
     puts [format "irr_rf_db = %.4f" [fourier::db [expr {$a_rf / [dict get $figures a_image]}]]]
 }

@@ -6,7 +6,7 @@ namespace eval ip3fit {
 
 # Least-squares slope and offset of y against x
 proc ip3fit::line {xs ys} {
-    set count [llength $xs]
+    set count [expr {double([llength $xs])}]
     set mean_x 0.0
     set mean_y 0.0
     foreach x $xs y $ys {
@@ -70,7 +70,7 @@ proc ip3fit::intercept {records {fund_tolerance 0.15} {im3_tolerance 0.4}} {
 
     set gain 0.0
     set offset 0.0
-    set count [llength $inputs]
+    set count [expr {double([llength $inputs])}]
     foreach input $inputs fund $funds im3 $im3s {
         set gain [expr {$gain + ($fund - $input) / $count}]
         set offset [expr {$offset + ($im3 - 3 * $input) / $count}]

@@ -32,6 +32,9 @@ proc main {} {
     puts [format "cg_err_db = %.4f" [expr {abs($cg_model - $cg_rx)}]]
     puts [format "cg_model_db = %.4f" $cg_model]
     puts [format "cg_rx_db = %.4f" $cg_rx]
+    foreach block {lna_mixer lo_buffer div2 bb_amp bias} {
+        puts [format "power_%s_mw = %.4f" $block [dict get $figures power_${block}_mw]]
+    }
     puts [format "cg_blocks_db = %.4f" [fourier::db [expr {[dict get $figures a_rf] * [dict get $figures a_if] * [dict get $figures a_bb]}]]]
 }
 

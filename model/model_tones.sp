@@ -44,9 +44,17 @@ Cload_qn out_qn 0 1p
 
 Nrx vdd 0 rf_p rf_n lo1_p lo1_n lo2i_p lo2i_n lo2q_p lo2q_n out_ip out_in out_qp out_qn ferit_model
 
+* The model runs fast, so it can afford a tight tolerance, which keeps its
+* third-order products clear of the integration error at low levels
+.options reltol=1e-5 vntol=1e-9
+
 .control
 save out_ip out_in out_qp out_qn
-tran 2p $&t_stop 0 5p
+tran 10p $&t_stop 0 1p
+
+* Resample on a 10 ps grid, fine enough that the interpolated LO ripple
+* leaves the third-order bins alone, and lighter to project
+linearize out_ip out_in out_qp out_qn
 set wr_singlescale
 set wr_vecnames
 let out_i = v(out_ip) - v(out_in)

@@ -4,6 +4,9 @@
 
 * The RF section is measured at the IF nodes inside the whole receiver, so
 * its load is the real switching IF mixers with their baseband amplifiers.
+* The baseband nodes are kept too: the IF mixers' gain from the real tank is
+* read here, because a passive mixer's gain follows its source impedance at
+* the LO harmonics.
 
 * Tones, levels (dBm per tone, available) and windows
 .param v_side=1.414e-3 f_rf=2.408e9 f_image=792e6 f_lo=1.6e9 f_if=808e6
@@ -13,7 +16,7 @@
 .param level_1=-40 level_2=-35 level_3=-30
 .param a_1={sqrt(2*100*pow(10, level_1/10-3))} a_2={sqrt(2*100*pow(10, level_2/10-3))}
 .param a_3={sqrt(2*100*pow(10, level_3/10-3))}
-.param t_settle=40n t_window=125n t_guard=20n t_ramp=1n
+.param t_settle=40n t_window=125n t_guard=40n t_ramp=1n
 .param t_w1={t_settle} t_w2={t_w1+t_window+t_guard} t_w3={t_w2+t_window+t_guard}
 .param t_w4={t_w3+t_window+t_guard} t_w5={t_w4+t_window+t_guard} t_stop={t_w5+t_window}
 .csparam t_w1={t_w1} t_w2={t_w2} t_w3={t_w3} t_w4={t_w4} t_w5={t_w5} t_window={t_window}
@@ -73,12 +76,14 @@ reset
 alter iif acmag=0
 
 * Wanted, image and two-tone windows in one transient
-save xrx.if_p xrx.if_n
+save xrx.if_p xrx.if_n xrx.bbi_p xrx.bbi_n xrx.bbq_p xrx.bbq_n
 tran 5p $&t_stop 0 20p
 set wr_singlescale
 set wr_vecnames
 let if_d = v(xrx.if_p) - v(xrx.if_n)
-wrdata rf_block.dat if_d
+let bbi_d = v(xrx.bbi_p) - v(xrx.bbi_n)
+let bbq_d = v(xrx.bbq_p) - v(xrx.bbq_n)
+wrdata rf_block.dat if_d bbi_d bbq_d
 echo "want $&t_w1 $&v_side" >> rf_block.keys
 echo "image $&t_w2 $&v_side" >> rf_block.keys
 echo "pair_1 $&t_w3 $&a_1" >> rf_block.keys

@@ -241,7 +241,7 @@ harness::check "a garbled window file fails" {
     harness::raises "*not a key and numbers*" {baseband::read_windows [file join $cases windows_garbled.win]}
 }
 
-puts "test_fourier: several tones with a drift"
+puts "test_fourier: several tones with a bowed drift"
 
 # Strong tone, a weak product 60 dB down, a ramp and an offset
 proc tones_with_ramp {times} {
@@ -249,7 +249,7 @@ proc tones_with_ramp {times} {
     set values {}
     foreach t $times {
         lappend values [expr {cos(2*$pi*8e6*$t) + 1e-3 * cos(2*$pi*16e6*$t + 30.0*$pi/180.0)
-            + 0.5 * sin(2*$pi*24e6*$t) + 0.2 + 0.05 * $t / 125e-9}]
+            + 0.5 * sin(2*$pi*24e6*$t) + 0.2 + 0.05 * $t / 125e-9 + 0.03 * ($t / 125e-9) ** 2}]
     }
     return $values
 }

@@ -83,6 +83,13 @@ harness::check "a doubled third-order product reads 3 dB lower" {
     harness::close_to [dict get [ip3fit::intercept $doubled] iip3_db] -23.01 0.2 iip3_db
 }
 
+harness::check "integer levels give exact slopes" {
+    set fit [ip3fit::intercept {{-47 -17.0 -81.0} {-43 -13.0 -69.0} {-39 -9.0 -57.0} {-35 -5.0 -45.0}}]
+    harness::close_to [dict get $fit fund_slope] 1.0 1e-9 fund_slope
+    harness::close_to [dict get $fit im3_slope] 3.0 1e-9 im3_slope
+    harness::close_to [dict get $fit iip3_db] -15.0 1e-9 iip3_db
+}
+
 puts "test_ip3fit: sign of the cubic"
 
 harness::check "compressive cubic reads -1 behind a delay" {

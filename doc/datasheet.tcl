@@ -1,0 +1,220 @@
+#!/usr/bin/env tclsh
+# FERIT datasheet tables from a sign-off run
+
+package require csv
+package require json
+
+if {[llength $argv] != 5} {
+    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER STACK_RUN_FOLDER RUN_NAME TEMPLATE OUTPUT"
+    exit 1
+}
+lassign $argv folder stack_folder run_name template output
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
+
+# Read a file whole, failing when it is absent
+proc slurp {path} {
+    if {![file exists $path]} {
+        error "datasheet: $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Figures of a run's values.csv, by row: {where value netlist}
+proc read_values {path} {
+    set lines [split [string trim [slurp $path]] "\n"]
+    if {[csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
+        error "datasheet: unexpected header in $path"
+    }
+    set figures {}
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "datasheet: '$line' in $path has no number"
+        }
+        dict lappend figures $row [list $where $value $netlist]
+    }
+    return $figures
+}
+
+# "name = value" figures that a command bench printed at one corner
+proc command_figures {folder bench corner} {
+    set text [slurp [file join $folder spec $bench $corner command.log]]
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Where a row's figure comes from
+proc source_of {name} {
+    switch -- $name {
+        iip3 { return "model, parameters from block benches (stack extracted)" }
+        model_cg { return "model against the receiver (stack extracted)" }
+        nf - nf_stretch { return "receiver, stack extracted (estimate from .noise)" }
+        s11_stack { return "stack alone, extracted" }
+        default { return "receiver, stack extracted" }
+    }
+}
+
+# Results: every row, its limit, worst value and corner, and its source
+proc results_table {rows figures} {
+    set text "| figure | limit | worst | at | from | status |\n|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        set name [dict get $row name]
+        set unit [dict get $row unit]
+        lassign [dict get $row bound] sense bound
+        set label [expr {$sense eq "at_least" ? "at least $bound $unit" : "at most $bound $unit"}]
+        set kind [expr {[dict get $row stretch] ? "stretch, " : ""}]
+        if {![dict exists $figures $name]} {
+            append text "| $name | $label | | | [source_of $name] | ${kind}not measured |\n"
+            continue
+        }
+        set sorted [lsort -real -index 1 [dict get $figures $name]]
+        if {$sense eq "at_least"} {
+            set worst [lindex $sorted 0]
+            set met [expr {[lindex $worst 1] >= $bound}]
+        } else {
+            set worst [lindex $sorted end]
+            set met [expr {[lindex $worst 1] <= $bound}]
+        }
+        set status [expr {$met ? "met" : "missed"}]
+        append text [format "| %s | %s | %.4g %s | %s | %s | %s%s |\n" $name $label \
+            [lindex $worst 1] $unit [lindex $worst 0] [source_of $name] $kind $status]
+    }
+    return $text
+}
+
+# Footprint of a cell's devices in um2, from its netlist
+#
+# A MOS takes its width times its length plus a contacted diffusion per
+# finger, a resistor its body and two heads, a MIM capacitor its plate.
+proc footprint {netlist} {
+    set total 0.0
+    foreach line [split [slurp $netlist] "\n"] {
+        if {![regexp -nocase {^x\S+\s} $line]} {
+            continue
+        }
+        set params {}
+        foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.eE+-]+[a-zA-Z]*)} $line] {
+            dict set params [string tolower $key] [scaled $value]
+        }
+        set multiplier [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        if {[regexp {sg13_lv_[np]mos} $line]} {
+            set area [expr {[dict get $params w] * ([dict get $params l] + 0.5e-6)}]
+        } elseif {[regexp {\m(rppd|rsil)\M} $line]} {
+            set area [expr {[dict get $params w] * ([dict get $params l] + 2e-6)}]
+        } elseif {[regexp {\mcap_cmim\M} $line]} {
+            set area [expr {[dict get $params w] * [dict get $params l]}]
+        } else {
+            continue
+        }
+        set total [expr {$total + $multiplier * $area * 1e12}]
+    }
+    if {$total <= 0} {
+        error "datasheet: no devices found in $netlist"
+    }
+    return $total
+}
+
+# A SPICE number with its scale suffix
+proc scaled {text} {
+    if {![regexp {^([0-9.eE+-]+)([a-zA-Z]*)$} $text -> number suffix]} {
+        error "datasheet: '$text' is not a number"
+    }
+    set scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set suffix [string tolower $suffix]
+    if {![dict exists $scales $suffix]} {
+        error "datasheet: unknown scale '$suffix' in '$text'"
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+# Area: the drawn stack from signoff, the other cells scaled by its ratio
+proc area_table {stack_folder} {
+    set report [json::json2dict [slurp [file join $stack_folder report.json]]]
+    if {![dict exists $report figures lna_mixer.area_um2]} {
+        error "datasheet: the stack run's report holds no area"
+    }
+    set drawn [dict get $report figures lna_mixer.area_um2]
+    set stack_devices [footprint build/cells/lna_mixer.spice]
+    set ratio [expr {$drawn / $stack_devices}]
+    set text "| cell | area (um2) | how |\n|---|---|---|\n"
+    append text [format "| lna_mixer | %.0f | drawn, from signoff |\n" $drawn]
+    set total $drawn
+    foreach {cell copies} {lo_buffer 1 div2 1 if_mixer 2 bb_amp 2 bias 1} {
+        set estimate [expr {$copies * [footprint build/cells/$cell.spice] * $ratio}]
+        set total [expr {$total + $estimate}]
+        set label [expr {$copies > 1 ? "$cell (2 copies)" : $cell}]
+        append text [format "| %s | %.0f | estimate |\n" $label $estimate]
+    }
+    append text [format "| all, without coils and pads | %.0f | estimate |\n" $total]
+    return [list $text $ratio]
+}
+
+# Power of each block at tt against its share of the budget
+proc power_table {figures total} {
+    set text "| block | power at tt (mW) | budget (mW) |\n|---|---|---|\n"
+    set budgets {lna_mixer 3.6 lo_buffer 2.4 div2 0.5}
+    foreach block {lna_mixer lo_buffer div2} {
+        append text [format "| %s | %.2f | %.1f |\n" $block [dict get $figures power_${block}_mw] [dict get $budgets $block]]
+    }
+    append text [format "| bb_amp (both) and bias | %.2f | 1.0 |\n" \
+        [expr {[dict get $figures power_bb_amp_mw] + [dict get $figures power_bias_mw]}]]
+    append text [format "| receiver (rx bench) | %.2f | 7.5, row at most 16 |\n" $total]
+    return $text
+}
+
+# Model figures at each corner of its benches
+proc model_table {folder} {
+    set text "| corner | IIP3 (dBm) | stack alone (dBm) | IF mixer (dBm) | baseband amplifier (dBm) | model cg (dB) | receiver cg (dB) |\n|---|---|---|---|---|---|---|\n"
+    foreach corner {tt ss_cold ss_hot ff_cold} {
+        set cells [list $corner]
+        if {$corner in {ss_cold ss_hot}} {
+            set figures [command_figures $folder iip3 $corner]
+            foreach name {iip3_dbm iip3_stack_dbm iip3_if_stage_dbm iip3_bb_stage_dbm} {
+                lappend cells [format %.2f [dict get $figures $name]]
+            }
+        } else {
+            lappend cells "" "" "" ""
+        }
+        set figures [command_figures $folder model $corner]
+        lappend cells [format %.2f [dict get $figures cg_model_db]] [format %.2f [dict get $figures cg_rx_db]]
+        append text "| [join $cells { | }] |\n"
+    }
+    return $text
+}
+
+set figures [read_values [file join $folder spec values.csv]]
+set stack_figures [read_values [file join $stack_folder spec values.csv]]
+set rows [read_rows {signoff/ferit.limits.toml signoff/ferit.toml signoff/lna_mixer.limits.toml}]
+dict for {name values} $stack_figures {
+    if {![dict exists $figures $name]} {
+        dict set figures $name $values
+    }
+}
+if {![dict exists $figures power]} {
+    error "datasheet: the run holds no power figure"
+}
+set total [lindex [dict get $figures power] 0 1]
+lassign [area_table $stack_folder] area ratio
+set text [slurp $template]
+set text [string map [list \
+    @RUN@ $run_name \
+    @RESULTS@ [results_table $rows $figures] \
+    @POWER@ [power_table [command_figures $folder model tt] $total] \
+    @AREA@ $area \
+    @AREA_RATIO@ [format %.2f $ratio] \
+    @MODEL@ [model_table $folder]] $text]
+if {[regexp {@[A-Z_]+@} $text marker]} {
+    error "datasheet: marker $marker left in the template"
+}
+set channel [open $output w]
+puts -nonewline $channel $text
+close $channel
+puts "datasheet: wrote $output from $run_name"

@@ -1,0 +1,35 @@
+# Rows of the specification and the project, from the configuration files
+
+# Read every [[spec]] row: name, unit, bound and whether it is a stretch row
+proc read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set channel [open $path r]
+        set in_spec 0
+        foreach line [split [read $channel] "\n"] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                set in_spec [expr {$line eq {[[spec]]}}]
+                if {$in_spec} {
+                    lappend rows [dict create stretch 0 bound {}]
+                }
+                continue
+            }
+            if {!$in_spec || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                continue
+            }
+            set value [string trim [regsub {\s+#.*$} $value {}] {"}]
+            set row [lindex $rows end]
+            switch -- $key {
+                name - unit { dict set row $key $value }
+                min { dict set row bound [list at_least $value] }
+                max { dict set row bound [list at_most $value] }
+                stretch { dict set row stretch [expr {$value eq "true"}] }
+            }
+            lset rows end $row
+        }
+        close $channel
+    }
+    return $rows
+}
+

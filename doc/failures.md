@@ -223,3 +223,33 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: make iq100 in a clone of commit ae62b3e wrote that the run was made 'with uncommitted changes', and written again from the same results after the clone's other generated pages were restored, it still did.
 - Cause: benches/iq_sweep.tcl opened doc/iq_mismatch.md for writing before it asked git for the tree's state, so the emptied page counted as a change.
 - Fix: the commit is read before the page is opened; the page of that run was written again from its results with the output outside the tree, which names ae62b3e alone.
+
+## Two-tone products on second-order bins
+- Failed: the first IF-mixer two-tone bench read a third-order slope near 1 at the baseband, and its lower product was a third of the fundamental (model/if_block.sp, IF tones at 816 and 824 MHz, ss_hot).
+- Cause: with baseband tones at 16 and 24 MHz, 2 f1 - f2 falls on f2 - f1 (8 MHz) and 2 f2 - f1 on 2 f1 (32 MHz), so second-order products sat in the third-order bins.
+- Fix: baseband tones at 24 and 32 MHz (IF 824 and 832 MHz, RF 2.424 and 2.432 GHz), which give every product a bin of its own.
+
+## Drift fit leaking a strong tone into a weak one
+- Failed: the baseband amplifier's two-tone bench read a third-order slope of 1.0, with the 16 MHz bin at a third of the 8 MHz tone in a window that held the 8 MHz tone alone (model/bb_block.sp).
+- Cause: fourier::project_detrended fits a line beside one tone, and a line is not orthogonal to the other tones in the window, so the strong tone reached every other bin through the fitted line.
+- Fix: fourier::project_tones fits the drift against every tone of the window at once (with tests), and the block benches project with it.
+
+## Intercept fit dividing integers
+- Failed: the model's two-tone sweep at -47 to -35 dBm read a fundamental slope of 0.935 where its own points rose 3.9 to 4.0 dB per 4 dB step.
+- Cause: ip3fit::line summed the mean of the levels as x / count, and Tcl divides two integers as integers, which moved the mean of whole-dB levels.
+- Fix: the count is a double; a test with whole-dB levels and exact lines checks both slopes and the intercept to 1e-9.
+
+## IF mixers measured inside the receiver
+- Failed: with a test current injected into the IF nodes of the whole receiver, the IF mixers' third-order products did not grow as the cube of the level (ratios of 0.2 to 6 between 5 dB steps at ss_hot), whatever the level and at reltol 1e-3 and 1e-4 alike.
+- Cause (most likely, not isolated): the LO1 quad folds every IF current to 1.6 GHz less its frequency, so the IF nodes carried tones at 768 and 776 MHz whose products land on the third-order bins.
+- Fix: the IF-mixer bench drives the mixers from a source of the tank's resonant impedance, with the stack running beside it as lo_buffer's load on an IF coil of its own.
+
+## Level steps leaving tails in later windows
+- Failed: the first window after the one-tone gain window of the IF-mixer bench held a 8 MHz remainder of about 1% of the tone.
+- Cause: the baseband nodes settle with about 7 ns (1/(2 f_LO2 C_c) against the amplifier's input), and the window started 20 ns after the step.
+- Fix: 60 ns between each level step and its window in the IF-mixer bench, 40 ns in the RF bench.
+
+## Numerical floor of the model's two-tone test
+- Failed: the model's third-order products at -55 dBm per tone lay above the cubic line (slope 2.5), and with every cubic of the model switched off the bins still held -96 to -118 dBm.
+- Cause: integration error of the steep tanh switching at a 5 ps step.
+- Fix: reltol 1e-5 with a 1 ps step and gentler switching (tanh over 0.15 V for LO1 and 0.3 V for LO2, which changes the LO fundamental by less than 0.03 dB), a floor near -100 dBm, and levels of -47 to -35 dBm per tone, 12 dB under the cascade's intercept at the top.
