@@ -145,3 +145,14 @@ LIN_NAME ?= a run of make linearity
 linearity: netlists model layout merged
 	-signoff sim -j 4 --out $(LIN_OUT) --corner tt,ss_cold,ss_hot,ff_cold signoff/ferit.toml iip3
 	tclsh model/linearity.tcl $(LIN_OUT) doc/linearity.md "$(LIN_NAME)"
+
+# Datasheet from its template and the last whole run, outside make test
+DATASHEET_RUN ?= build/signoff/ferit
+DATASHEET_STACK_RUN ?= build/signoff/lna_mixer
+DATASHEET_NAME ?=
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(DATASHEET_NAME)" || { echo 'datasheet: name the run, e.g. make datasheet DATASHEET_NAME="CI of abc1234"'; exit 1; }
+	tclsh doc/datasheet.tcl $(DATASHEET_RUN) $(DATASHEET_STACK_RUN) "$(DATASHEET_NAME)" doc/datasheet.in.md doc/datasheet.md

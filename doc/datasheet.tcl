@@ -10,6 +10,7 @@ if {[llength $argv] != 5} {
 }
 lassign $argv folder stack_folder run_name template output
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
+source [file join [file dirname [file normalize [info script]]] area.tcl]
 
 # Read a file whole, failing when it is absent
 proc slurp {path} {
@@ -90,51 +91,6 @@ proc results_table {rows figures} {
     return $text
 }
 
-# Footprint of a cell's devices in um2, from its netlist
-#
-# A MOS takes its width times its length plus a contacted diffusion per
-# finger, a resistor its body and two heads, a MIM capacitor its plate.
-proc footprint {netlist} {
-    set total 0.0
-    foreach line [split [slurp $netlist] "\n"] {
-        if {![regexp -nocase {^x\S+\s} $line]} {
-            continue
-        }
-        set params {}
-        foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.eE+-]+[a-zA-Z]*)} $line] {
-            dict set params [string tolower $key] [scaled $value]
-        }
-        set multiplier [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-        if {[regexp {sg13_lv_[np]mos} $line]} {
-            set area [expr {[dict get $params w] * ([dict get $params l] + 0.5e-6)}]
-        } elseif {[regexp {\m(rppd|rsil)\M} $line]} {
-            set area [expr {[dict get $params w] * ([dict get $params l] + 2e-6)}]
-        } elseif {[regexp {\mcap_cmim\M} $line]} {
-            set area [expr {[dict get $params w] * [dict get $params l]}]
-        } else {
-            continue
-        }
-        set total [expr {$total + $multiplier * $area * 1e12}]
-    }
-    if {$total <= 0} {
-        error "datasheet: no devices found in $netlist"
-    }
-    return $total
-}
-
-# A SPICE number with its scale suffix
-proc scaled {text} {
-    if {![regexp {^([0-9.eE+-]+)([a-zA-Z]*)$} $text -> number suffix]} {
-        error "datasheet: '$text' is not a number"
-    }
-    set scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    set suffix [string tolower $suffix]
-    if {![dict exists $scales $suffix]} {
-        error "datasheet: unknown scale '$suffix' in '$text'"
-    }
-    return [expr {$number * [dict get $scales $suffix]}]
-}
-
 # Area: the drawn stack from signoff, the other cells scaled by its ratio
 proc area_table {stack_folder} {
     set report [json::json2dict [slurp [file join $stack_folder report.json]]]
@@ -142,13 +98,13 @@ proc area_table {stack_folder} {
         error "datasheet: the stack run's report holds no area"
     }
     set drawn [dict get $report figures lna_mixer.area_um2]
-    set stack_devices [footprint build/cells/lna_mixer.spice]
+    set stack_devices [area::footprint build/cells/lna_mixer.spice]
     set ratio [expr {$drawn / $stack_devices}]
     set text "| cell | area (um2) | how |\n|---|---|---|\n"
     append text [format "| lna_mixer | %.0f | drawn, from signoff |\n" $drawn]
     set total $drawn
     foreach {cell copies} {lo_buffer 1 div2 1 if_mixer 2 bb_amp 2 bias 1} {
-        set estimate [expr {$copies * [footprint build/cells/$cell.spice] * $ratio}]
+        set estimate [expr {$copies * [area::footprint build/cells/$cell.spice] * $ratio}]
         set total [expr {$total + $estimate}]
         set label [expr {$copies > 1 ? "$cell (2 copies)" : $cell}]
         append text [format "| %s | %.0f | estimate |\n" $label $estimate]

@@ -100,9 +100,35 @@ proc blocks::two_tone_fit {name measured} {
     set fit [ip3fit::worst [ip3fit::intercept $lower] [ip3fit::intercept $upper]]
     dict set fit sign [lindex $signs end]
     dict set fit signs $signs
+    dict set fit from_slopes 1
     dict set fit lower $lower
     dict set fit upper $upper
     return $fit
+}
+
+# Lowest intercept implied by any single level, side and output
+#
+# Each level gives input + (fundamental - IM3) / 2 in dB, the intercept of a
+# pure cubic through that one point. Taken as compressive.
+proc blocks::single_level_bound {measured} {
+    set lowest {}
+    foreach level $measured {
+        lassign $level input_1 input_2 phasors
+        lassign $phasors fund_1 fund_2 im3_low im3_high
+        foreach input [list $input_1 $input_2] fund [list $fund_1 $fund_2] im3 [list $im3_low $im3_high] {
+            if {[lindex $im3 0] <= 0 || [lindex $fund 0] <= 0} {
+                error "blocks: a two-tone product is missing"
+            }
+            set intercept [expr {[fourier::db $input] + ([fourier::db [lindex $fund 0]] - [fourier::db [lindex $im3 0]]) / 2}]
+            if {$lowest eq "" || $intercept < $lowest} {
+                set lowest $intercept
+            }
+        }
+    }
+    if {$lowest eq ""} {
+        error "blocks: no levels for a bound"
+    }
+    return [dict create iip3_db $lowest sign -1 from_slopes 0]
 }
 
 # Remove from an output product what its input already carried at that product
@@ -202,14 +228,25 @@ proc blocks::if_figures {folder} {
                 [list $bb_1 $bb_2 $bb_low $bb_high]]
         }
     }
-    set fit_i [two_tone_fit bbi_d [dict get $measured bbi_d]]
-    set fit_q [two_tone_fit bbq_d [dict get $measured bbq_d]]
-    set fit [expr {[dict get $fit_q iip3_db] < [dict get $fit_i iip3_db] ? $fit_q : $fit_i}]
+    # The passive mixers' products need not follow the cubic slope: at low
+    # levels others of similar size share their bins, and near 300 mV the
+    # switches clip. Where the slopes fail, the lowest intercept that any
+    # single level implies stands in, which overstates their share.
+    if {[catch {
+        set fit_i [two_tone_fit bbi_d [dict get $measured bbi_d]]
+        set fit_q [two_tone_fit bbq_d [dict get $measured bbq_d]]
+        set fit [expr {[dict get $fit_q iip3_db] < [dict get $fit_i iip3_db] ? $fit_q : $fit_i}]
+        dict set fit from_slopes 1
+    } message]} {
+        puts "blocks: IF mixers, $message; taking the lowest single-level intercept"
+        set fit [single_level_bound [concat [dict get $measured bbi_d] [dict get $measured bbq_d]]]
+    }
 
     set figures [dict create]
     dict set figures a_if_resistive [fourier::worst_min $gains]
     dict set figures iip3_if [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_if [dict get $fit sign]
+    dict set figures if_from_slopes [dict get $fit from_slopes]
     dict set figures fit_if $fit
     foreach block {lna_mixer lo_buffer div2 bb_amp bias} value [dict get $keys power_mw] {
         dict set figures power_${block}_mw $value

@@ -91,7 +91,7 @@ xw_bbq_n bbq_n 0 cparasitic C=5f
 .options reltol=1e-3
 
 .control
-save if_p if_n bbi_p bbi_n bbq_p bbq_n vdd_lm#branch vdd_lo#branch vdd_div#branch vdd_bb#branch vdd_bias#branch
+save if_p if_n bbi_p bbi_n bbq_p bbq_n out_ip out_in out_qp out_qn vdd_lm#branch vdd_lo#branch vdd_div#branch vdd_bb#branch vdd_bias#branch
 tran 5p $&t_stop 0 20p
 
 * Power of each block over the gain window
@@ -112,7 +112,9 @@ set wr_vecnames
 let if_d = v(if_p) - v(if_n)
 let bbi_d = v(bbi_p) - v(bbi_n)
 let bbq_d = v(bbq_p) - v(bbq_n)
-wrdata if_block.dat if_d bbi_d bbq_d
+let out_i = v(out_ip) - v(out_in)
+let out_q = v(out_qp) - v(out_qn)
+wrdata if_block.dat if_d bbi_d bbq_d out_i out_q
 echo "gain $&t_w1" > if_block.keys
 echo "pair_1 $&t_w2" >> if_block.keys
 echo "pair_2 $&t_w3" >> if_block.keys

@@ -59,6 +59,8 @@ proc run::write_deck {folder template {substitutions {}}} {
 
 # Run ngspice on a folder's deck and fail on any error in its log
 proc run::ngspice {folder} {
+    variable root
+    set ::env(ROOT) $root
     set log [file join $folder run.log]
     puts "run: ngspice in [file tail $folder] at [env SIGNOFF_CORNER]"
     set started [clock seconds]
