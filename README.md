@@ -71,6 +71,9 @@ These targets build the views and keep the records that are too long for CI:
 | `make image-check` | runs rx against the image tone settled alone at tt and ss_hot and writes doc/image_window.md |
 | `make crossed` | runs every block bench at four crossed corners and writes doc/crossed_corners.md |
 | `make iq100` | runs iq with 100 mismatch samples at ss_hot and ss_cold and writes doc/iq_mismatch.md |
+| `make model` | compiles model/ferit_rx.va with OpenVAF into build/ferit_rx.osdi (`make test` does it too) |
+| `make linearity` | runs the iip3 bench at all four corners and sweeps the model in power into doc/linearity.md |
+| `make datasheet DATASHEET_NAME="CI of abc1234"` | writes doc/datasheet.md from doc/datasheet.in.md and the run in build/signoff |
 | `make plots PLOT_NAME="CI of abc1234"` | draws the datasheet's plots (doc/s11.png, nf_terms.png, iq_phase.png, iip3.png) from the run in build/signoff/ferit (or `PLOT_RUN`) with doc/plots.tcl, each captioned with the run's name, and installs gnuplot-nox where gnuplot is missing |
 
 `.ci/run` installs the Debian packages it uses, checks the tools, and calls `make test`. It needs no HOME of its own, because the Makefile creates the `.xschem` folder that xschem wants.
@@ -103,7 +106,7 @@ The trap's capacitors meet at a common node that goes to vss through 1 kohm. In 
 
 The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit ae62b3e). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
 
-The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.4 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
+The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
 
 The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt, schematic, `make crossed` on commit ae62b3e) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
 
@@ -135,6 +138,31 @@ The rx bench starts its image window 60 ns after the wanted tone is cancelled, a
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the nf bench holds the quad at balance with the LO idle and adds three terms: the front end from the per-device .noise report, the IF noise over the IF gain, and the baseband noise over the baseband gain, with the baseband nodes terminated as switching terminates them. The port resistors are held at 290 K. Image-band noise is left out.
 
 Block benches in benches/blocks/ were used to size each cell and are not part of the sign-off. `make crossed` runs them at four corners that the locked ones never visit (benches/blocks/crossed.toml), and benches/crossed_rx.toml runs the receiver benches there with `signoff sim`.
+
+## Model
+
+model/ferit_rx.va is the receiver in Verilog-A, compiled with OpenVAF by `make model` into build/ferit_rx.osdi. It takes LO1 and the quadrature LO2 as ports, so it needs no event function, and its ports are those of ferit_rx with the LO2 pairs added. Its equations follow the signal:
+
+| stage | model | parameters, from |
+|---|---|---|
+| input | 100 ohm across rf_p and rf_n, so the input voltage is the available voltage | |
+| trap | a notch at 792 MHz, H = 1 - k BP(s), scaled to unity at 2.408 GHz | a_image / a_rf, RF bench |
+| LNA and quad | y = x + c x^3, commutated by tanh(LO1) into a parallel IF tank | a_rf, iip3_rf, tank shape (f_tank, q_tank, r_tank), RF bench |
+| IF mixers | w = v + c w^3 at the IF, times tanh(LO2 I or Q), into a baseband node with a pole | a_if (RF bench, in the receiver), iip3_if (IF bench) |
+| baseband amplifiers | z = b + c b^3, a current from vdd into r_out and c_out, and the loads you connect | a_bb, iip3_bb, r_out, c_out, i_out, bb bench |
+| noise | white noise at the input, the IF and the outputs | the nf bench's three terms at the same corner |
+
+Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept in volts per tone. The block benches (model/rf_block.sp, if_block.sp, bb_block.sp) run inside two command benches of signoff/ferit.toml, through the corner's header and the run's cell netlists, and write model_card.spice and model_parameters.txt in the run's folder:
+
+| bench | circuit | windows of 125 ns |
+|---|---|---|
+| rf_block | the whole receiver; the RF section is read at the IF nodes, so its load is the real switching IF mixers | the wanted tone, the image tone, then two tones at 2.424 and 2.432 GHz at -40, -35 and -30 dBm; a .ac with the LO idle gives the tank's shape |
+| if_block | lo_buffer, div2, both IF mixers, both baseband amplifiers with their loads, and the stack as lo_buffer's other load; the mixers are driven from 235 ohm per side, about the tank's resonant impedance | one IF tone, then two at 824 and 832 MHz at 60, 107 and 190 mV; every block on its own supply for the power split |
+| bb_block | one baseband amplifier on the bias cell, with its loads, from the mixer's 5.4 kohm | one tone at 8 MHz, then two at 24 and 32 MHz at 10, 17.8 and 31.6 mV; .op and .ac for the output |
+
+Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (1.6 dB between the tank and a resistor at ss_hot), so the model takes a_if from the RF bench, where the real tank drives the mixers.
+
+The iip3 bench then sweeps the model with two tones at 2.408 and 2.410 GHz from -55 to -43 dBm per tone and prints iip3_dbm, the worst of I, Q and both products, with each stage's intercept referred to the port. The model bench runs the model with the wanted tone and one rx run of the whole receiver, and prints cg_err_db. `make linearity` sweeps the model in power at every corner and writes doc/linearity.md.
 
 ## CPU time
 
@@ -178,6 +206,7 @@ CPU time of each bench in .ci/run on a clean clone of commit 2286393 (2026-12-20
 | spice/ | coil.spice, ferit_rx.spice |
 | layout/ | lna_mixer.tcl (Magic), the EXTBlock step, the finger merge and the picture script |
 | benches/ | receiver decks, shared includes, the Tcl measurement code, block benches, the configurations for the checks outside CI |
+| model/ | ferit_rx.va, the iip3 and model command benches, their block benches and the intercept fit |
 | signoff/ | ferit.toml, lna_mixer.toml, the locked limits, pending |
 | tests/ | tests of the measurement code, cases/, faults/ |
-| doc/ | design_review.rst, failures.md, the records of the checks outside CI, the layout picture |
+| doc/ | datasheet (generated from datasheet.in.md), design_review.rst, failures.md, the records of the checks outside CI, the plots and their generators |

@@ -253,3 +253,23 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the model's third-order products at -55 dBm per tone lay above the cubic line (slope 2.5), and with every cubic of the model switched off the bins still held -96 to -118 dBm.
 - Cause: integration error of the steep tanh switching at a 5 ps step.
 - Fix: reltol 1e-5 with a 1 ps step and gentler switching (tanh over 0.15 V for LO1 and 0.3 V for LO2, which changes the LO fundamental by less than 0.03 dB), a floor near -100 dBm, and levels of -47 to -35 dBm per tone, 12 dB under the cascade's intercept at the top.
+
+## Baseband amplifier's intercept too low for the iip3 row
+- Failed: with the block parameters of ss_hot (RF section -10.3 dBm, IF mixers about -11 dBm and baseband amplifier -19 dBm, each referred to the port), the model's two-tone sweep read -20.4 dBm against the -20 dBm row (model card assembled from the block benches of commit a338681 before the whole iip3 bench ran).
+- Cause: the amplifier's third-order term came from the curvature of the output conductance of its 0.4 um pair, which grows with the gain, not from its transconductance; a pair at half or a quarter of the width with the same current gave no better intercept.
+- Fix: the pair and its replica at L 0.55 um, 0.52 V per tone at the input at ss_hot (0.30 V before) for 1.1 dB of gain (bb_block at all four corners); 0.6 um sat on a null of the third-order term that moved with the corner.
+
+## IF mixers' gain from a resistive source
+- Failed: the IF-mixer bench driven from 235 ohm per side read 1.6 dB less conversion gain from the IF to the baseband nodes than the same mixers driven by the IF tank inside the receiver (ss_hot).
+- Cause: a passive mixer's baseband impedance, and so its gain, depends on the source impedance at the harmonics of LO2, where the tank is a short and the resistor is not.
+- Fix: the model takes the mixers' gain from the RF bench, where the real tank drives them, and the IF bench gives their intercept and the power split.
+
+## IF mixers' products off the cubic slope
+- Failed: the IF-mixer bench's third-order products grew by 3 to 17 dB per 5 dB step at ss_hot and ss_cold, from a resistive source as inside the receiver, and the slope check stopped the iip3 bench.
+- Cause: below about 100 mV per tone the mixers' own cubic lies under other products of similar size in the same bins, and near 300 mV the switches clip, so no range of levels gives a clean cubic.
+- Fix: where the slope check fails, the bench takes the lowest intercept that any single level implies (tests/test_blocks.tcl), which overstates the mixers' share, and iip3 prints if_from_slopes = 0.
+
+## Command decks without ROOT
+- Failed: the noise deck inside the iip3 and model benches stopped with 'Cannot read environmental variable ROOT'.
+- Cause: benches/nf.sp includes port.spice, which includes receiver.spice through $ROOT, and only the top level of the deck had $ROOT replaced by the runner.
+- Fix: the runner sets ROOT in the environment of every ngspice it starts.
