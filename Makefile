@@ -156,3 +156,10 @@ DATASHEET_NAME ?=
 datasheet:
 	@test -n "$(DATASHEET_NAME)" || { echo 'datasheet: name the run, e.g. make datasheet DATASHEET_NAME="CI of abc1234"'; exit 1; }
 	tclsh doc/datasheet.tcl $(DATASHEET_RUN) $(DATASHEET_STACK_RUN) "$(DATASHEET_NAME)" doc/datasheet.in.md doc/datasheet.md
+
+# Divider supply current by device group at tt, outside make test
+.PHONY: div2-power
+
+div2-power: netlists
+	tclsh benches/blocks/div2_split.tcl build/cells/div2.spice build/cells/div2_split.spice
+	signoff sim benches/blocks/div2_power.toml div2_power --corner tt --out build/div2_power

@@ -273,3 +273,18 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the noise deck inside the iip3 and model benches stopped with 'Cannot read environmental variable ROOT'.
 - Cause: benches/nf.sp includes port.spice, which includes receiver.spice through $ROOT, and only the top level of the deck had $ROOT replaced by the runner.
 - Fix: the runner sets ROOT in the environment of every ngspice it starts.
+
+## Divider converter tail at 1:15
+- Failed: div2_iq gave 2.55 degrees worst of 20 at ss_cold (sigma 0.72) against 1.56 degrees (0.49) at 1:60, while the divider's current was being cut.
+- Cause: at 0.39 mA per amplifier the converter's output edges took 160 to 210 ps (20-80%) at ss_cold against 57 ps, so threshold mismatch further on moved the clock edges more, and the clock cross-coupled pair's contention rose from 25 to 108 uA.
+- Fix: the tail is at 1:20 with the 16 um pair kept, which gives 1.74 and 2.01 degrees worst of 20 in iq at ss_cold and ss_hot (receiver, stack extracted, with the bb_amp of commit ac3de52 at L 0.4 um).
+
+## Divider latches at half width
+- Failed: latches, dummies and the second clock stage at half width gave 5.1 to 26 degrees in div2_iq at ss_cold, with q_p at 59% duty and q_n at 37%.
+- Cause (likely, not isolated): the half-width latch outputs still carried the full gate load of the output drivers, about four times their own, so the slave's edges split.
+- Fix: the latch, dummy and clock-driver sizes are kept.
+
+## Systematic I/Q gain error from a smaller converter pair
+- Failed: a converter pair and mirror at half width (8 um and 16 um) with the 1:20 tail gave 0.318 dB of I/Q gain error worst of 20 at ss_hot, and 0.105 dB at tt without mismatch, against 0.198 dB and about 0.03 dB with the 16 um pair.
+- Cause: not traced; the smaller pair leaves a fixed gain error between the I and Q mixers.
+- Fix: the 16 um pair and 32 um mirror are kept for 0.1 mA more (2.56 against 2.46 mA at tt).
