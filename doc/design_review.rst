@@ -7,7 +7,8 @@ they could show, its severity, the fix that the design carries and the test or
 run that covers it. Rows 10 and 11 come from a second reading of the plan and
 were taken into the first cut of the receiver. Rows 12 to 15 come from a
 review of the first cut, which ran it whole and read the noise bench's
-per-device report. The figures in the failing cases of rows 1 to 11 are hand
+per-device report. Row 16 comes from the model's block benches, which
+measured each stage's intercept that the plan had budgeted. The figures in the failing cases of rows 1 to 11 are hand
 estimates from the reading of the plan, not simulation results. Those of rows
 12 and 13 come from .ci/run of the landed first cut on a clean clone (its
 cells are those of commit 3b6c506, schematic), and those of row 14 from its rx bench
@@ -186,3 +187,16 @@ whose runs cover each case.
        (signoff sim on commit ae62b3e, stack extracted).
      - ``make crossed`` (doc/crossed_corners.md); the receiver benches at
        ss_passive_bcs with ``signoff sim benches/crossed_rx.toml``
+   * - 16
+     - The plan's intercept cascade (-17 dBm from -10 dBm for the stack and
+       -16 dBm for the IF and baseband stages together) left the baseband
+       amplifier's share to a guess. Its two-tone bench read 0.30 V per tone
+       at its input at ss_hot with the 0.4 um pair, -19 dBm referred to the
+       port through the 15.7 dB ahead of it, and with the stack at -10.3 dBm
+       and the IF mixers near -11 dBm the model read -20.4 dBm.
+     - misses iip3
+     - The pair and its replica at L 0.55 um (0.52 V per tone at the input at
+       ss_hot for 1.1 dB of gain), after narrower pairs at the same current
+       gave no better intercept. @IIP3_FIGURES@
+     - ``iip3`` at ss_cold and ss_hot; the fault bb_amp_bias_ratio, caught
+       by iip3; ``make linearity`` (doc/linearity.md)

@@ -151,7 +151,7 @@ proc blocks::deembed {output_product input_product output_tone input_tone} {
 # RF section: wanted and image gains, tank shape and intercept at the IF
 proc blocks::rf_figures {folder} {
     set keys [fourier::read_keys [file join $folder rf_block.keys] \
-        {f_tank q_tank r_tank want image pair_1 pair_2 pair_3 window tones}]
+        {f_tank q_tank r_tank want image pair_1 pair_2 pair_3 pair_4 window tones}]
     set table [fourier::read_table [file join $folder rf_block.dat]]
     set length [key $keys window]
     lassign [dict get $keys tones] f_rf f_image f_one f_two f_lo
@@ -172,7 +172,7 @@ proc blocks::rf_figures {folder} {
     }
 
     set levels {}
-    foreach pair {pair_1 pair_2 pair_3} {
+    foreach pair {pair_1 pair_2 pair_3 pair_4} {
         lassign [dict get $keys $pair] start amplitude
         lappend levels [list $amplitude $amplitude $start]
     }

@@ -13,27 +13,32 @@
 * Two tones put their IF products clear of LO2 +- the baseband products, which
 * the passive mixers carry back to the IF nodes
 .param f_one=2.424e9 f_two=2.432e9
-.param level_1=-40 level_2=-35 level_3=-30
+* Four levels 3 dB apart: at -40 dBm the upper product came within a few dB
+* of other products in its bin at ss_hot, and at -30 dBm the stack is
+* compressed by about 0.3 dB
+.param level_1=-39 level_2=-36 level_3=-33 level_4=-30
 .param a_1={sqrt(2*100*pow(10, level_1/10-3))} a_2={sqrt(2*100*pow(10, level_2/10-3))}
-.param a_3={sqrt(2*100*pow(10, level_3/10-3))}
+.param a_3={sqrt(2*100*pow(10, level_3/10-3))} a_4={sqrt(2*100*pow(10, level_4/10-3))}
 .param t_settle=40n t_window=125n t_guard=40n t_ramp=1n
 .param t_w1={t_settle} t_w2={t_w1+t_window+t_guard} t_w3={t_w2+t_window+t_guard}
-.param t_w4={t_w3+t_window+t_guard} t_w5={t_w4+t_window+t_guard} t_stop={t_w5+t_window}
-.csparam t_w1={t_w1} t_w2={t_w2} t_w3={t_w3} t_w4={t_w4} t_w5={t_w5} t_window={t_window}
-.csparam t_stop={t_stop} v_side={v_side} a_1={a_1} a_2={a_2} a_3={a_3}
+.param t_w4={t_w3+t_window+t_guard} t_w5={t_w4+t_window+t_guard} t_w6={t_w5+t_window+t_guard}
+.param t_stop={t_w6+t_window}
+.csparam t_w1={t_w1} t_w2={t_w2} t_w3={t_w3} t_w4={t_w4} t_w5={t_w5} t_w6={t_w6} t_window={t_window}
+.csparam t_stop={t_stop} v_side={v_side} a_1={a_1} a_2={a_2} a_3={a_3} a_4={a_4}
 .csparam f_rf={f_rf} f_image={f_image} f_lo={f_lo} f_one={f_one} f_two={f_two}
 
 * Supply and bias reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
-* Tone envelopes: wanted, then image, then the two tones at three levels
+* Tone envelopes: wanted, then image, then the two tones at four levels
 Venv_want env_want 0 pwl(0 {v_side} {t_w2-t_guard} {v_side} {t_w2-t_guard+t_ramp} 0)
 Venv_image env_image 0 pwl(0 0 {t_w2-t_guard} 0 {t_w2-t_guard+t_ramp} {v_side}
 + {t_w3-t_guard} {v_side} {t_w3-t_guard+t_ramp} 0)
 Venv_pair env_pair 0 pwl(0 0 {t_w3-t_guard} 0 {t_w3-t_guard+t_ramp} {a_1}
 + {t_w4-t_guard} {a_1} {t_w4-t_guard+t_ramp} {a_2}
-+ {t_w5-t_guard} {a_2} {t_w5-t_guard+t_ramp} {a_3})
++ {t_w5-t_guard} {a_2} {t_w5-t_guard+t_ramp} {a_3}
++ {t_w6-t_guard} {a_3} {t_w6-t_guard+t_ramp} {a_4})
 
 * RF port, two 50 ohm halves in antiphase
 Bport_p e_p 0 v = v(env_want)*sin(6.283185307*{f_rf}*time)
@@ -89,6 +94,7 @@ echo "image $&t_w2 $&v_side" >> rf_block.keys
 echo "pair_1 $&t_w3 $&a_1" >> rf_block.keys
 echo "pair_2 $&t_w4 $&a_2" >> rf_block.keys
 echo "pair_3 $&t_w5 $&a_3" >> rf_block.keys
+echo "pair_4 $&t_w6 $&a_4" >> rf_block.keys
 echo "window $&t_window" >> rf_block.keys
 echo "tones $&f_rf $&f_image $&f_one $&f_two $&f_lo" >> rf_block.keys
 .endc

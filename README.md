@@ -106,9 +106,9 @@ The trap's capacitors meet at a common node that goes to vss through 1 kohm. In 
 
 The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit ae62b3e). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
 
-The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps).
+The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps). The pair's length of 0.55 um sets its intercept: at 0.4 um the curvature of its output conductance limited it to 0.30 V per tone at the input at ss_hot, which left the model 0.4 dB short of the iip3 row, and 0.55 um gives 0.52 V for 1.1 dB of gain.
 
-The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. The divider draws 4.2 mA (div2_iq at tt, schematic, `make crossed` on commit ae62b3e) against the 0.4 mA of the first plan: its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, which the 16 mW power row allows.
+The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. Its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, and its converter tail was then cut from 1:60 to 1:20 and its output drivers' second stage and cross-coupled inverters halved, which took it from 4.15 to 2.56 mA at tt (`make div2-power`) with the I/Q rows held. That is still five times its 0.5 mW share of the plan; the datasheet gives the split and the reasons.
 
 ## Layout
 
@@ -156,7 +156,7 @@ Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept i
 
 | bench | circuit | windows of 125 ns |
 |---|---|---|
-| rf_block | the whole receiver; the RF section is read at the IF nodes, so its load is the real switching IF mixers | the wanted tone, the image tone, then two tones at 2.424 and 2.432 GHz at -40, -35 and -30 dBm; a .ac with the LO idle gives the tank's shape |
+| rf_block | the whole receiver; the RF section is read at the IF nodes, so its load is the real switching IF mixers | the wanted tone, the image tone, then two tones at 2.424 and 2.432 GHz at -39, -36, -33 and -30 dBm; a .ac with the LO idle gives the tank's shape |
 | if_block | lo_buffer, div2, both IF mixers, both baseband amplifiers with their loads, and the stack as lo_buffer's other load; the mixers are driven from 235 ohm per side, about the tank's resonant impedance | one IF tone, then two at 824 and 832 MHz at 60, 107 and 190 mV; every block on its own supply for the power split |
 | bb_block | one baseband amplifier on the bias cell, with its loads, from the mixer's 5.4 kohm | one tone at 8 MHz, then two at 24 and 32 MHz at 10, 17.8 and 31.6 mV; .op and .ac for the output |
 

@@ -288,3 +288,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: a converter pair and mirror at half width (8 um and 16 um) with the 1:20 tail gave 0.318 dB of I/Q gain error worst of 20 at ss_hot, and 0.105 dB at tt without mismatch, against 0.198 dB and about 0.03 dB with the 16 um pair.
 - Cause: not traced; the smaller pair leaves a fixed gain error between the I and Q mixers.
 - Fix: the 16 um pair and 32 um mirror are kept for 0.1 mA more (2.56 against 2.46 mA at tt).
+
+## RF section's lowest two-tone level near other products
+- Failed: in the first CI run with the model benches (commit 6022c95), the RF section's upper third-order product at -40 dBm per tone read 6 dB under the cubic line at ss_hot (slope 3.5), which stopped the iip3 and model benches there.
+- Cause: at -40 dBm the product lay about 60 dB under the tones, within a few dB of other products in its bin, which partly cancelled it.
+- Fix: four levels 3 dB apart from -39 to -30 dBm, whose fits read slopes of 2.84 to 3.07 at all four corners (rf_block on that commit's cells).
