@@ -159,6 +159,31 @@ if {![dict exists $figures power]} {
 }
 set total [lindex [dict get $figures power] 0 1]
 lassign [area_table $stack_folder] area ratio
+# Verdict of a run from its report
+proc verdict {run_folder} {
+    set report [json::json2dict [slurp [file join $run_folder report.json]]]
+    if {![dict exists $report verdict]} {
+        error "datasheet: $run_folder/report.json holds no verdict"
+    }
+    return [dict get $report verdict]
+}
+
+# Planted faults of both runs, and what caught each
+proc faults_table {folders} {
+    set text "| fault | configuration | result |\n|---|---|---|\n"
+    foreach run_folder $folders {
+        set report [json::json2dict [slurp [file join $run_folder report.json]]]
+        if {![dict exists $report checks faults items]} {
+            error "datasheet: $run_folder/report.json holds no faults"
+        }
+        foreach item [dict get $report checks faults items] {
+            append text [format "| %s | %s | %s: %s |\n" [dict get $item name] [dict get $report name] \
+                [dict get $item status] [dict get $item text]]
+        }
+    }
+    return $text
+}
+
 set text [slurp $template]
 set text [string map [list \
     @RUN@ $run_name \
@@ -166,6 +191,9 @@ set text [string map [list \
     @POWER@ [power_table [command_figures $folder model tt] $total] \
     @AREA@ $area \
     @AREA_RATIO@ [format %.2f $ratio] \
+    @VERDICT_FERIT@ [verdict $folder] \
+    @VERDICT_STACK@ [verdict $stack_folder] \
+    @FAULTS@ [faults_table [list $folder $stack_folder]] \
     @MODEL@ [model_table $folder]] $text]
 if {[regexp {@[A-Z_]+@} $text marker]} {
     error "datasheet: marker $marker left in the template"

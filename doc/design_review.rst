@@ -94,7 +94,11 @@ whose runs cover each case.
      - A budget of 150 CPU-minutes a landing. Transients start from
        .nodeset values and run one baseband period where the row allows, the
        startup bench lets the step grow while the LO is idle, and each bench
-       has its minutes.
+       has its minutes. The iip3 and model benches are separate, but the RF
+       section's block bench is itself a run of the whole receiver, because
+       its load must be the real switching IF mixers, so the iip3 fault
+       reruns it at both slow corners. The landing of commit 835582c took
+       102 CPU-minutes for the rows and 27 minutes in all on 8 cores.
      - The CI run; the README records CPU-minutes per bench
    * - 9
      - A 40 ps bench clock on div2 gives a 47 ps edge against about 115 ps
@@ -142,7 +146,11 @@ whose runs cover each case.
        feedback resistors); each cost more in gain, match or stability margin
        at ff_cold than it saved, so the gate resistor stays. The estimate at
        ss_hot is 5.03 dB with the stack's schematic (signoff sim on commit
-       ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit 2286393).
+       ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit
+       2286393). With the baseband pair at 0.55 um for the intercept (row
+       16) it is 5.14 dB with the stack's schematic (signoff sim on commit
+       835582c) and 5.79 dB extracted (.ci/run on a clean clone of commit
+       835582c).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
@@ -197,6 +205,9 @@ whose runs cover each case.
      - misses iip3
      - The pair and its replica at L 0.55 um (0.52 V per tone at the input at
        ss_hot for 1.1 dB of gain), after narrower pairs at the same current
-       gave no better intercept. @IIP3_FIGURES@
+       gave no better intercept. The model reads -17.74 dBm at ss_cold and
+       -16.60 dBm at ss_hot (.ci/run on a clean clone of commit 835582c,
+       stack extracted), with the baseband amplifiers at -15.7 and -14.2
+       dBm referred to the port.
      - ``iip3`` at ss_cold and ss_hot; the fault bb_amp_bias_ratio, caught
        by iip3; ``make linearity`` (doc/linearity.md)

@@ -48,11 +48,20 @@ The drawn lna_mixer stack:
 
 The model (model/ferit_rx.va, compiled with OpenVAF) reads like the receiver. The RF input drives a trap notch at the image and a weakly nonlinear LNA transconductance, which the LO1 port commutates into a parallel IF tank. The I and Q passive mixers, each with its own cubic, multiply the IF by the LO2 ports into a baseband node, and each baseband amplifier drives its current into its own output resistance and the loads that you connect. Every parameter comes from block benches that run at the same corner (model/rf_block.sp, model/if_block.sp, model/bb_block.sp and the receiver's noise bench), so no parameter is fitted to the whole receiver. The model bench compares its conversion gain with one transistor run of the whole receiver at each corner.
 
-Intercepts of each stage are referred to the RF port through the measured gain ahead of it. The model's IIP3 at the slow corners, and its conversion gain against the receiver at every corner:
+Intercepts of each stage are referred to the RF port through the measured gain ahead of it. The IF mixers' third-order products do not follow the cubic slope at any level, so their figure is the lowest intercept that any single level implies, which overstates their share. The model's IIP3 at the slow corners, and its conversion gain against the receiver at every corner:
 
 @MODEL@
 
 `make linearity` sweeps the model in power at every corner and writes doc/linearity.md, with the input 1 dB compression point and the two-tone curves.
+
+The model carries noise sources at its input, its IF and its outputs, sized from the three terms of the noise bench at the same corner. ngspice's transient is noiseless and its .noise does not convert through the LO ports, so these sources were not exercised here, and the noise figure in the table comes from the receiver.
+
+## Verification
+
+Every row above is judged by `signoff run` in CI at the corners listed, on a clean clone. In the run named above, the receiver's configuration (signoff/ferit.toml) ends SIGNOFF @VERDICT_FERIT@ and the drawn stack's (signoff/lna_mixer.toml, which also judges DRC and LVS) SIGNOFF @VERDICT_STACK@. Each planted fault is a slip that a designer could make, applied to a copy by signoff, and must make its row or check fail: LO2 polarity swapped on one pair of an IF mixer (lo2_polarity), the baseband amplifier's bias replica at four fingers, which runs its mirror at a quarter of its ratio (bb_amp_bias_ratio), and one quad switch's gate on the wrong LO phase in the layout (lo_phase). In the same run:
+
+@FAULTS@
+The stretch rows for S11 (-10 dB) and the noise figure (5 dB) are missed at ff_cold and ss_hot.
 
 ## Pins
 
@@ -89,6 +98,6 @@ The divider is furthest over its share. Its two converter amplifiers draw a stat
 
 ## Area
 
-The drawn stack's area comes from `signoff run signoff/lna_mixer.toml` in the same run. The other cells are not drawn, so their areas are estimates: the footprint of their devices (MOS width times length plus a contacted diffusion per finger, resistor bodies with their heads, capacitor plates), scaled by the ratio of the drawn stack's area to its own device footprint (@AREA_RATIO@), which carries the stack's wiring, spacing and guard rings over to them.
+The drawn stack's area comes from `signoff run signoff/lna_mixer.toml` in the same run. The other cells are not drawn, so their areas are estimates: the footprint of their devices (MOS width times length plus a contacted diffusion per finger, resistor bodies with their heads, capacitor plates), scaled by the ratio of the drawn stack's area to its own device footprint (@AREA_RATIO@), which carries the stack's wiring, spacing and guard rings over to them. That ratio holds the wide spacing around the stack's MIM capacitors, so the estimate is likely high for the baseband amplifiers, whose four 9 pF coupling capacitors are most of their area.
 
 @AREA@
