@@ -201,7 +201,8 @@ whose runs cover each case.
        amplifier's share to a guess. Its two-tone bench read 0.30 V per tone
        at its input at ss_hot with the 0.4 um pair, -19 dBm referred to the
        port through the 15.7 dB ahead of it, and with the stack at -10.3 dBm
-       and the IF mixers near -11 dBm the model read -20.4 dBm.
+       and the IF mixers near -11 dBm the model read -20.4 dBm (a model card
+       assembled from the block benches at ss_hot on commit a338681).
      - misses iip3
      - The pair and its replica at L 0.55 um (0.52 V per tone at the input at
        ss_hot for 1.1 dB of gain), after narrower pairs at the same current

@@ -17,6 +17,7 @@ set two_tone_dbm {-60 -55 -50 -45 -40 -35 -30 -25 -20 -15 -10}
 
 # Point the deck runner at one corner's folder of the iip3 bench
 proc use_corner {folder corner} {
+    set folder [file normalize $folder]
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
     set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
@@ -128,7 +129,8 @@ foreach corner $corners {
 
 # Write the record
 set text "# Linearity of the receiver model\n\n"
-append text "The receiver model (model/ferit_rx.va) was swept in power at each corner with the parameters that the iip3 bench's block benches wrote at that corner, in $run_name. The intercept is the iip3 bench's own fit over -45 to -30 dBm per tone (tones at 2.408 and 2.410 GHz, worst of I, Q and both products). Input 1 dB compression is that of one tone at 2.408 GHz, the lower of I and Q, interpolated between 2 dB steps. Every figure here comes from the model. You can repeat the record with `make linearity`.\n\n"
+append text "The receiver model (model/ferit_rx.va) was swept in power at each corner with the parameters that the iip3 bench's block benches wrote at that corner, in $run_name. The intercept is the iip3 bench's own fit over -55 to -43 dBm per tone (tones at 2.408 and 2.410 GHz, worst of I, Q and both products). Input 1 dB compression is that of one tone at 2.408 GHz, the lower of I and Q, interpolated between 2 dB steps. Every figure here comes from the model. You can repeat the record with `make linearity`.\n\n"
+append text "The iip3 row holds at ss_cold and ss_hot, as the specification states. The other two corners are recorded against the same -20 dBm for information.\n\n"
 append text "| corner | IIP3 (dBm) | input P1dB (dBm) | small-signal gain (dB) | status |\n|---|---|---|---|---|\n"
 foreach corner $corners {
     lassign [dict get $summary $corner] status value p1db gain

@@ -162,7 +162,7 @@ Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept i
 | if_block | lo_buffer, div2, both IF mixers, both baseband amplifiers with their loads, and the stack as lo_buffer's other load; the mixers are driven from 235 ohm per side, about the tank's resonant impedance | one IF tone, then two at 824 and 832 MHz at 60, 107 and 190 mV; every block on its own supply for the power split |
 | bb_block | one baseband amplifier on the bias cell, with its loads, from the mixer's 5.4 kohm | one tone at 8 MHz, then two at 24 and 32 MHz at 10, 17.8 and 31.6 mV; .op and .ac for the output |
 
-Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (1.6 dB between the tank and a resistor at ss_hot), so the model takes a_if from the RF bench, where the real tank drives the mixers.
+Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (0.13 and 0.45 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 835582c), so the model takes a_if from the RF bench, where the real tank drives the mixers.
 
 The iip3 bench then sweeps the model with two tones at 2.408 and 2.410 GHz from -55 to -43 dBm per tone and prints iip3_dbm, the worst of I, Q and both products, with each stage's intercept referred to the port. The model bench runs the model with the wanted tone and one rx run of the whole receiver, and prints cg_err_db. `make linearity` sweeps the model in power at every corner and writes doc/linearity.md.
 

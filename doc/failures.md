@@ -260,8 +260,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: the pair and its replica at L 0.55 um, 0.52 V per tone at the input at ss_hot (0.30 V before) for 1.1 dB of gain (bb_block at all four corners); 0.6 um sat on a null of the third-order term that moved with the corner.
 
 ## IF mixers' gain from a resistive source
-- Failed: the IF-mixer bench driven from 235 ohm per side read 1.6 dB less conversion gain from the IF to the baseband nodes than the same mixers driven by the IF tank inside the receiver (ss_hot).
-- Cause: a passive mixer's baseband impedance, and so its gain, depends on the source impedance at the harmonics of LO2, where the tank is a short and the resistor is not.
+- Failed: the IF-mixer bench driven from 235 ohm per side reads the mixers' gain 0.13 dB (ss_hot) and 0.45 dB (ss_cold) above what the same mixers give when the IF tank drives them inside the receiver (a_if_resistive_db against a_if_db, CI run of commit 835582c). A first reading of 1.6 dB compared the two-tone windows at 24 MHz with the one-tone gain at 8 MHz and was not like for like.
+- Cause (most likely, not isolated): a passive mixer's baseband impedance, and so its gain, depends on the source impedance at the harmonics of LO2, where the tank is a short and the resistor is not.
 - Fix: the model takes the mixers' gain from the RF bench, where the real tank drives them, and the IF bench gives their intercept and the power split.
 
 ## IF mixers' products off the cubic slope
