@@ -14,13 +14,7 @@ source [file join [file dirname [file normalize [info script]]] area.tcl]
 
 # Read a file whole, failing when it is absent
 proc slurp {path} {
-    if {![file exists $path]} {
-        error "datasheet: $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [area::slurp $path]
 }
 
 # Figures of a run's values.csv, by row: {where value netlist}
@@ -76,14 +70,7 @@ proc results_table {rows figures} {
             append text "| $name | $label | | | [source_of $name] | ${kind}not measured |\n"
             continue
         }
-        set sorted [lsort -real -index 1 [dict get $figures $name]]
-        if {$sense eq "at_least"} {
-            set worst [lindex $sorted 0]
-            set met [expr {[lindex $worst 1] >= $bound}]
-        } else {
-            set worst [lindex $sorted end]
-            set met [expr {[lindex $worst 1] <= $bound}]
-        }
+        lassign [row_extremes $row [dict get $figures $name]] worst best met
         set status [expr {$met ? "met" : "missed"}]
         append text [format "| %s | %s | %.4g %s | %s | %s | %s%s |\n" $name $label \
             [lindex $worst 1] $unit [lindex $worst 0] [source_of $name] $kind $status]

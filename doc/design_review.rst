@@ -209,6 +209,9 @@ whose runs cover each case.
        gave no better intercept. The model reads -17.74 dBm at ss_cold and
        -16.60 dBm at ss_hot (.ci/run on a clean clone of commit 835582c,
        stack extracted), with the baseband amplifiers at -15.7 and -14.2
-       dBm referred to the port.
+       dBm referred to the port. Outside the row's corners the model reads
+       -20.08 dBm at tt and -19.01 dBm at ff_cold (``make linearity`` on
+       commit 835582c), where the gain ahead of the amplifiers is 2 dB
+       higher; that is left open beside the row.
      - ``iip3`` at ss_cold and ss_hot; the fault bb_amp_bias_ratio, caught
        by iip3; ``make linearity`` (doc/linearity.md)

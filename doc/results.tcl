@@ -49,16 +49,7 @@ foreach row [read_rows {signoff/ferit.limits.toml signoff/ferit.toml}] {
         puts "| $name | $label $unit | | | | ${kind}not measured |"
         continue
     }
-    set sorted [lsort -real -index 1 [dict get $figures $name]]
-    if {$sense eq "at_least"} {
-        set worst [lindex $sorted 0]
-        set best [lindex $sorted end]
-        set met [expr {[lindex $worst 1] >= $bound}]
-    } else {
-        set worst [lindex $sorted end]
-        set best [lindex $sorted 0]
-        set met [expr {[lindex $worst 1] <= $bound}]
-    }
+    lassign [row_extremes $row [dict get $figures $name]] worst best met
     set status [expr {$met ? "met" : "missed"}]
     puts [format "| %s | %s %s | %.4g %s | %s | %.4g %s | %s%s, %s |" $name $label $unit \
         [lindex $worst 1] $unit [lindex $worst 0] [lindex $best 1] $unit $kind $status [lindex $worst 2]]

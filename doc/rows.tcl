@@ -33,3 +33,20 @@ proc read_rows {paths} {
     return $rows
 }
 
+
+# Worst and best of a row's figures, {where value netlist} each, and whether
+# the worst meets the row's bound
+proc row_extremes {row values} {
+    lassign [dict get $row bound] sense bound
+    set sorted [lsort -real -index 1 $values]
+    if {$sense eq "at_least"} {
+        set worst [lindex $sorted 0]
+        set best [lindex $sorted end]
+        set met [expr {[lindex $worst 1] >= $bound}]
+    } else {
+        set worst [lindex $sorted end]
+        set best [lindex $sorted 0]
+        set met [expr {[lindex $worst 1] <= $bound}]
+    }
+    return [list $worst $best $met]
+}

@@ -108,20 +108,12 @@ proc run::blocks {} {
     variable root
     set figures [dict create]
 
-    set folder [folder rf_block]
-    write_deck $folder [file join $root model rf_block.sp]
-    ngspice $folder
-    set figures [dict merge $figures [blocks::rf_figures $folder]]
-
-    set folder [folder if_block]
-    write_deck $folder [file join $root model if_block.sp]
-    ngspice $folder
-    set figures [dict merge $figures [blocks::if_figures $folder]]
-
-    set folder [folder bb_block]
-    write_deck $folder [file join $root model bb_block.sp]
-    ngspice $folder
-    set figures [dict merge $figures [blocks::bb_figures $folder]]
+    foreach block {rf if bb} {
+        set folder [folder ${block}_block]
+        write_deck $folder [file join $root model ${block}_block.sp]
+        ngspice $folder
+        set figures [dict merge $figures [blocks::${block}_figures $folder]]
+    }
 
     set folder [folder noise]
     write_deck $folder [file join $root benches nf.sp]

@@ -37,7 +37,7 @@ Figures from .ci/run on a clean clone of commit 835582c (2026-12-20). Every rece
 
 signoff/pending is empty: every row is met, and both configurations end SIGNOFF PASS in this run. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. signoff/lna_mixer.toml ends SIGNOFF PASS in the same run: zero DRC errors, an LVS match, s11_stack met at every corner (worst -8.55 dB at ff_cold) and the layout fault caught by LVS. The circuit fault lo2_polarity is caught by cg_tt, and bb_amp_bias_ratio (the baseband amplifier's bias replica at four fingers) by iip3, which it takes to -24.15 dBm at ss_cold and -20.91 dBm at ss_hot in the same run. The 'schematic' label that signoff gives the receiver rows is not a failing check; the stack is simulated from its extraction in every receiver run, as each run's cells.spice records.
 
-The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.74 dBm at ss_cold and -16.60 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.2 dBm at both, the baseband amplifiers -15.7 and -14.2 dBm, and the IF mixers' single-level bound -10.9 and -9.1 dBm. The model's conversion gain is within 0.042 dB of the receiver's at every corner (31.57 against 31.52 dB at tt, 28.93 against 28.97 dB at ss_hot). `make linearity` records the model's curves and input 1 dB compression at all four corners in doc/linearity.md.
+The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.74 dBm at ss_cold and -16.60 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.2 dBm at both, the baseband amplifiers -15.7 and -14.2 dBm, and the IF mixers' single-level bound -10.9 and -9.1 dBm. The model's conversion gain is within 0.042 dB of the receiver's at every corner (31.57 against 31.52 dB at tt, 28.93 against 28.97 dB at ss_hot). `make linearity` records the model's curves and input 1 dB compression at all four corners in doc/linearity.md. On commit 835582c its iip3 runs read -17.74 and -16.60 dBm at the slow corners, as CI does, but -20.08 dBm at tt and -19.01 dBm at ff_cold, where the gain ahead of the baseband amplifiers is 2 dB higher (20.0 against 17.8 dB from the port to the IF at ss_hot) and their share of the cascade reads -17.8 and -17.3 dBm. The row holds at the slow corners as the specification states it; at tt the model misses -20 dBm by 0.08 dB, with the IF mixers' bound (-14.9 dBm there) overstating their share.
 
 The noise figure estimate at ss_hot is 5.79 dB on the extracted stack (the CI run above) and 5.14 dB with the stack's schematic (`signoff sim signoff/ferit.toml nf --corner ss_hot --schematic` on commit 835582c), against 5.67 dB extracted before the baseband pair went to 0.55 um (CI run of commit 2286393) and 6.79 dB in the first cut. The I/Q phase error is 1.97 degrees worst of the 40 samples and the gain error 0.23 dB, with the divider at its 1:20 tail; `make iq100` was last run on commit ae62b3e, before the divider and baseband changes (doc/iq_mismatch.md, 2.23 degrees worst of 200 there), and was not run again. Start-up at ss_cold takes 1494 ns against 1015 ns in the run of commit 2286393; the larger gate capacitance of the 0.55 um pair behind its 1.6 Mohm bias resistor is the likely cause (not isolated).
 
