@@ -49,8 +49,8 @@ C {lab_pin.sym} 200 360 0 0 {name=l_R3_m sig_type=std_logic lab=gp}
 C {sg13g2_pr/rppd.sym} 340 330 0 0 {name=R4 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 300 0 0 {name=l_R4_p sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 340 360 0 0 {name=l_R4_m sig_type=std_logic lab=gn}
-T {amplifier A, tail at 1:20 (0.46 mA at tt), ap falls where clk_p crosses above clk_n, wide so that pair and mirror mismatch move the clock edges little, L 0.2 um and 0.15 um keep ap fast. At 1:15 the ap edges slowed enough to widen the phase spread at ss_cold by half} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 330 0 0 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u
+T {amplifier A, tail at 1:30, ap falls where clk_p crosses above clk_n, wide so that pair and mirror mismatch move the clock edges little, L 0.2 um and 0.15 um keep ap fast. At 1:60 the tail sat in triode and drew 2.4 mA for both amplifiers; at 1:20 with lighter output drivers the phase spread over 200 samples grew from 0.72 to 0.86 degrees rms} 1060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 330 0 0 {name=M4 l=0.5u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=13.65p ad=11.4p ps=78.64u pd=63.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 300 0 1 {name=l_M4_d sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1080 330 0 0 {name=l_M4_g sig_type=std_logic lab=vbt}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1640 330 0 0 {name=l_M8_g sig_type=std_logic lab=da}
 C {lab_pin.sym} 1680 300 0 1 {name=l_M8_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 330 0 1 {name=l_M8_b sig_type=std_logic lab=vdd}
 T {amplifier B, the mirror image of A, so the mirror delay shifts ck and ckb alike} 1960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 330 0 0 {name=M9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 330 0 0 {name=M9 l=0.5u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=13.65p ad=11.4p ps=78.64u pd=63.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 300 0 1 {name=l_M9_d sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1980 330 0 0 {name=l_M9_g sig_type=std_logic lab=vbt}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2160 1220 0 1 {name=l_MWna_d sig_type=std_logic lab=MW_y}
 C {lab_pin.sym} 2120 1250 0 0 {name=l_MWna_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 2160 1280 0 1 {name=l_MWna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2160 1250 0 1 {name=l_MWna_b sig_type=std_logic lab=vss}
-T {output drivers into about 45 fF per pin (two 8 um mixer switches and 20 fF of wire), 4 um nMOS in both stages and pMOS at L 0.18 um to share the mismatch budget} 160 1490 0 0 0.2 0.2 {}
+T {output drivers into 60 fF of mixer gates, 4 um nMOS first stage and pMOS at L 0.18 um to share the mismatch budget} 160 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1580 0 0 {name=MP1n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1550 0 1 {name=l_MP1n_d sig_type=std_logic lab=ipx}
@@ -394,13 +394,13 @@ C {lab_pin.sym} 360 1610 0 1 {name=l_MP1p_d sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 320 1580 0 0 {name=l_MP1p_g sig_type=std_logic lab=m}
 C {lab_pin.sym} 360 1550 0 1 {name=l_MP1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1580 0 1 {name=l_MP1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1580 0 0 {name=MP2n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1580 0 0 {name=MP2n l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1550 0 1 {name=l_MP2n_d sig_type=std_logic lab=i_p}
 C {lab_pin.sym} 460 1580 0 0 {name=l_MP2n_g sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 500 1610 0 1 {name=l_MP2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1580 0 1 {name=l_MP2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1580 0 0 {name=MP2p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1580 0 0 {name=MP2p l=0.18u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1610 0 1 {name=l_MP2p_d sig_type=std_logic lab=i_p}
 C {lab_pin.sym} 600 1580 0 0 {name=l_MP2p_g sig_type=std_logic lab=ipx}
@@ -418,13 +418,13 @@ C {lab_pin.sym} 920 1610 0 1 {name=l_MN1p_d sig_type=std_logic lab=inx}
 C {lab_pin.sym} 880 1580 0 0 {name=l_MN1p_g sig_type=std_logic lab=mb}
 C {lab_pin.sym} 920 1550 0 1 {name=l_MN1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1580 0 1 {name=l_MN1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1710 0 0 {name=MN2n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1710 0 0 {name=MN2n l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1680 0 1 {name=l_MN2n_d sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 180 1710 0 0 {name=l_MN2n_g sig_type=std_logic lab=inx}
 C {lab_pin.sym} 220 1740 0 1 {name=l_MN2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1710 0 1 {name=l_MN2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1710 0 0 {name=MN2p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1710 0 0 {name=MN2p l=0.18u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 1740 0 1 {name=l_MN2p_d sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 320 1710 0 0 {name=l_MN2p_g sig_type=std_logic lab=inx}
@@ -442,13 +442,13 @@ C {lab_pin.sym} 640 1740 0 1 {name=l_MQ1p_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 600 1710 0 0 {name=l_MQ1p_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 640 1680 0 1 {name=l_MQ1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 1710 0 1 {name=l_MQ1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1710 0 0 {name=MQ2n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1710 0 0 {name=MQ2n l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 1680 0 1 {name=l_MQ2n_d sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 740 1710 0 0 {name=l_MQ2n_g sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 780 1740 0 1 {name=l_MQ2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1710 0 1 {name=l_MQ2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1710 0 0 {name=MQ2p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1710 0 0 {name=MQ2p l=0.18u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1740 0 1 {name=l_MQ2p_d sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 880 1710 0 0 {name=l_MQ2p_g sig_type=std_logic lab=qpx}
@@ -466,13 +466,13 @@ C {lab_pin.sym} 360 1870 0 1 {name=l_MR1p_d sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 320 1840 0 0 {name=l_MR1p_g sig_type=std_logic lab=sb}
 C {lab_pin.sym} 360 1810 0 1 {name=l_MR1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1840 0 1 {name=l_MR1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1840 0 0 {name=MR2n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1840 0 0 {name=MR2n l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 1810 0 1 {name=l_MR2n_d sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 460 1840 0 0 {name=l_MR2n_g sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 500 1870 0 1 {name=l_MR2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1840 0 1 {name=l_MR2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1840 0 0 {name=MR2p l=0.18u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1840 0 0 {name=MR2p l=0.18u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 1870 0 1 {name=l_MR2p_d sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 600 1840 0 0 {name=l_MR2p_g sig_type=std_logic lab=qnx}
@@ -497,50 +497,50 @@ C {lab_pin.sym} 1660 1610 0 0 {name=l_C18_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1580 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 1550 0 0 {name=l_C19_p sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1800 1610 0 0 {name=l_C19_m sig_type=std_logic lab=vss}
-T {cross-coupled inverters pull each output pair to cross together, weak against the first driver stage. At 2 um nMOS their contention drew 125 uA} 160 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1990 0 0 {name=MXI1n l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.19p ps=3.36u pd=1.76u
+T {cross-coupled inverters pull each output pair to cross together, weak against the first driver stage} 160 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1990 0 0 {name=MXI1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1960 0 1 {name=l_MXI1n_d sig_type=std_logic lab=inx}
 C {lab_pin.sym} 180 1990 0 0 {name=l_MXI1n_g sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 220 2020 0 1 {name=l_MXI1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1990 0 1 {name=l_MXI1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1990 0 0 {name=MXI1p l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1990 0 0 {name=MXI1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 2020 0 1 {name=l_MXI1p_d sig_type=std_logic lab=inx}
 C {lab_pin.sym} 320 1990 0 0 {name=l_MXI1p_g sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 360 1960 0 1 {name=l_MXI1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1990 0 1 {name=l_MXI1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1990 0 0 {name=MXI2n l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.19p ps=3.36u pd=1.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1990 0 0 {name=MXI2n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 1960 0 1 {name=l_MXI2n_d sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 480 1990 0 0 {name=l_MXI2n_g sig_type=std_logic lab=inx}
 C {lab_pin.sym} 520 2020 0 1 {name=l_MXI2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1990 0 1 {name=l_MXI2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1990 0 0 {name=MXI2p l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1990 0 0 {name=MXI2p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2020 0 1 {name=l_MXI2p_d sig_type=std_logic lab=ipx}
 C {lab_pin.sym} 620 1990 0 0 {name=l_MXI2p_g sig_type=std_logic lab=inx}
 C {lab_pin.sym} 660 1960 0 1 {name=l_MXI2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1990 0 1 {name=l_MXI2p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1990 0 0 {name=MXQ1n l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.19p ps=3.36u pd=1.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1990 0 0 {name=MXQ1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1960 0 1 {name=l_MXQ1n_d sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 780 1990 0 0 {name=l_MXQ1n_g sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 820 2020 0 1 {name=l_MXQ1n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1990 0 1 {name=l_MXQ1n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1990 0 0 {name=MXQ1p l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1990 0 0 {name=MXQ1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 960 2020 0 1 {name=l_MXQ1p_d sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 920 1990 0 0 {name=l_MXQ1p_g sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 960 1960 0 1 {name=l_MXQ1p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 1990 0 1 {name=l_MXQ1p_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1990 0 0 {name=MXQ2n l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.19p ps=3.36u pd=1.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1990 0 0 {name=MXQ2n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 1960 0 1 {name=l_MXQ2n_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 1080 1990 0 0 {name=l_MXQ2n_g sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 1120 2020 0 1 {name=l_MXQ2n_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 1990 0 1 {name=l_MXQ2n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1990 0 0 {name=MXQ2p l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1990 0 0 {name=MXQ2p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 2020 0 1 {name=l_MXQ2p_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 1220 1990 0 0 {name=l_MXQ2p_g sig_type=std_logic lab=qnx}
