@@ -293,3 +293,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: in the first CI run with the model benches (commit 6022c95), the RF section's upper third-order product at -40 dBm per tone read 6 dB under the cubic line at ss_hot (slope 3.5), which stopped the iip3 and model benches there.
 - Cause: at -40 dBm the product lay about 60 dB under the tones, within a few dB of other products in its bin, which partly cancelled it.
 - Fix: four levels 3 dB apart from -39 to -30 dBm, whose fits read slopes of 2.84 to 3.07 at all four corners (rf_block on that commit's cells).
+
+## Divider cut past its I/Q spread
+- Failed: make iq100 on commit 835582c, with the divider's converter tail at 1:20 and its output drivers lightened (2.56 mA at tt), read 0.857 degrees rms over 200 samples (0.780 at ss_cold, 0.928 at ss_hot) and 2.20 degrees worst, against 0.716 degrees on commit ae62b3e and the 0.75 degrees aimed at for the phase spread; every sample still met the rows.
+- Cause (likely, not isolated): the converter's slower edges and the weaker output pairs let mismatch move the LO2 edges further.
+- Fix: the converter tail at 1:30 with the original output drivers (3.17 mA at tt, `make div2-power` on commit 872e583), which gives 0.743 degrees rms and 1.79 degrees worst over 200 samples (make iq100 on commit 872e583).
