@@ -381,7 +381,7 @@ C {lab_pin.sym} 2160 1220 0 1 {name=l_MWna_d sig_type=std_logic lab=MW_y}
 C {lab_pin.sym} 2120 1250 0 0 {name=l_MWna_g sig_type=std_logic lab=s}
 C {lab_pin.sym} 2160 1280 0 1 {name=l_MWna_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2160 1250 0 1 {name=l_MWna_b sig_type=std_logic lab=vss}
-T {output drivers into 60 fF of mixer gates, 4 um nMOS first stage and pMOS at L 0.18 um to share the mismatch budget} 160 1490 0 0 0.2 0.2 {}
+T {output drivers into about 45 fF per pin (two 8 um mixer switches and 20 fF of wire), 4 um nMOS first stage and pMOS at L 0.18 um to share the mismatch budget} 160 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1580 0 0 {name=MP1n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1550 0 1 {name=l_MP1n_d sig_type=std_logic lab=ipx}

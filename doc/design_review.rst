@@ -164,6 +164,10 @@ whose runs cover each case.
        followed, ``make iq100`` on commit ae62b3e gives an rms of 0.716
        degrees over 200 samples (0.747 at ss_hot, 0.684 at ss_cold) and 2.23
        degrees worst, with no sample over 3 degrees (stack extracted).
+       Cutting the divider's current to 2.56 mA for its power budget spread
+       the phase to 0.857 degrees rms (``make iq100`` on commit 835582c), so
+       its converter tail stays at 1:30 (3.17 mA), which gives 0.743 degrees
+       rms and 1.79 degrees worst (``make iq100`` on commit 872e583).
      - ``iq`` in 20 samples at ss_cold and ss_hot in CI; ``make iq100``
        (100 samples at each, doc/iq_mismatch.md)
    * - 14

@@ -94,7 +94,7 @@ The receiver's power row is held at tt. The split between the blocks comes from 
 
 @POWER@
 
-The divider is furthest over its share. Its two converter amplifiers draw a static current, and its clock path, latches and output drivers switch at 1.6 GHz and 800 MHz; the IF mixers' gates alone take about 4 x 43 fF x (1.2 V)^2 x 800 MHz, 0.2 mW. `make div2-power` splits its current by device group at tt (commit 44b90ce, schematic): converter 0.93 mA, clock drivers and their cross-coupled pair 0.69 mA, latches and dummies 0.43 mA, output drivers 0.47 mA, of which 0.16 mA charges the mixer gates, bias 0.04 mA. The converter's tail went from 1:60 to 1:20 and the output drivers' second stage and cross-coupled inverters to half their width, which took the divider from 4.15 to 2.56 mA with the I/Q rows held. A 1:15 tail and half-width latches each broke the I/Q phase at ss_cold (doc/failures.md). The baseband amplifiers carry three times the plan's current for the noise figure, and the LO buffer gives 0.6 V per side so that the quad switches fully at the low-resistor corners. The power row (16 mW at tt) holds with the excess.
+The divider is furthest over its share. Its two converter amplifiers draw a static current, and its clock path, latches and output drivers switch at 1.6 GHz and 800 MHz; the IF mixers' gates alone take about 4 x 43 fF x (1.2 V)^2 x 800 MHz, 0.2 mW. `make div2-power` splits its current by device group at tt (commit 872e583, schematic): converter 1.39 mA, clock drivers and their cross-coupled pair 0.67 mA, latches and dummies 0.43 mA, output drivers 0.64 mA, of which 0.16 mA charges the mixer gates, bias 0.04 mA. The converter's tail went from 1:60, where it sat in triode, to 1:30, which took the divider from 4.15 to 3.17 mA with the I/Q phase spread at 0.743 degrees rms over 200 mismatch samples (`make iq100`, doc/iq_mismatch.md). A 1:20 tail with lighter output drivers drew 2.56 mA but spread the phase to 0.857 degrees rms, and a 1:15 tail and half-width latches broke the I/Q phase at ss_cold (doc/failures.md). The baseband amplifiers carry three times the plan's current for the noise figure, and the LO buffer gives 0.6 V per side so that the quad switches fully at the low-resistor corners. The power row (16 mW at tt) holds with the excess.
 
 ## Area
 

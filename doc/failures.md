@@ -277,7 +277,7 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 ## Divider converter tail at 1:15
 - Failed: div2_iq gave 2.55 degrees worst of 20 at ss_cold (sigma 0.72) against 1.56 degrees (0.49) at 1:60, while the divider's current was being cut.
 - Cause: at 0.39 mA per amplifier the converter's output edges took 160 to 210 ps (20-80%) at ss_cold against 57 ps, so threshold mismatch further on moved the clock edges more, and the clock cross-coupled pair's contention rose from 25 to 108 uA.
-- Fix: the tail is at 1:20 with the 16 um pair kept, which gives 1.74 and 2.01 degrees worst of 20 in iq at ss_cold and ss_hot (receiver, stack extracted, with the bb_amp of commit ac3de52 at L 0.4 um).
+- Fix: the tail went to 1:20 with the 16 um pair kept, which gave 1.74 and 2.01 degrees worst of 20 in iq at ss_cold and ss_hot (receiver, stack extracted, with the bb_amp of commit ac3de52 at L 0.4 um); it is now at 1:30 ('Divider cut past its I/Q spread').
 
 ## Divider latches at half width
 - Failed: latches, dummies and the second clock stage at half width gave 5.1 to 26 degrees in div2_iq at ss_cold, with q_p at 59% duty and q_n at 37%.
