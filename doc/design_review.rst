@@ -97,8 +97,9 @@ whose runs cover each case.
        has its minutes. The iip3 and model benches are separate, but the RF
        section's block bench is itself a run of the whole receiver, because
        its load must be the real switching IF mixers, so the iip3 fault
-       reruns it at both slow corners. The landing of commit 835582c took
-       102 CPU-minutes for the rows and 27 minutes in all on 8 cores.
+       reruns it at both slow corners. The landing of commit 22d6793 took
+       132 CPU-minutes for the rows and 30 minutes in all on 8 cores, with
+       another job beside it.
      - The CI run; the README records CPU-minutes per bench
    * - 9
      - A 40 ps bench clock on div2 gives a 47 ps edge against about 115 ps
@@ -148,9 +149,9 @@ whose runs cover each case.
        ss_hot is 5.03 dB with the stack's schematic (signoff sim on commit
        ae62b3e) and 5.67 dB extracted (.ci/run on a clean clone of commit
        2286393). With the baseband pair at 0.55 um for the intercept (row
-       16) it is 5.14 dB with the stack's schematic (signoff sim on commit
-       835582c) and 5.79 dB extracted (.ci/run on a clean clone of commit
-       835582c).
+       16) and the divider at its 1:30 tail it is 5.21 dB with the stack's
+       schematic (signoff sim on commit 3c6aeba) and 5.88 dB extracted
+       (.ci/run on a clean clone of commit 22d6793).
      - ``nf`` at every corner on the extracted stack, with the schematic
        estimate at ss_hot beside it in the README; ``stab`` at every corner
    * - 13
@@ -210,12 +211,12 @@ whose runs cover each case.
      - misses iip3
      - The pair and its replica at L 0.55 um (0.52 V per tone at the input at
        ss_hot for 1.1 dB of gain), after narrower pairs at the same current
-       gave no better intercept. The model reads -17.74 dBm at ss_cold and
-       -16.60 dBm at ss_hot (.ci/run on a clean clone of commit 835582c,
-       stack extracted), with the baseband amplifiers at -15.7 and -14.2
+       gave no better intercept. The model reads -18.27 dBm at ss_cold and
+       -16.64 dBm at ss_hot (.ci/run on a clean clone of commit 22d6793,
+       stack extracted), with the baseband amplifiers at -16.0 and -14.0
        dBm referred to the port. Outside the row's corners the model reads
-       -20.08 dBm at tt and -19.01 dBm at ff_cold (``make linearity`` on
-       commit 835582c), where the gain ahead of the amplifiers is 2 dB
-       higher; that is left open beside the row.
+       -19.92 dBm at tt and -19.27 dBm at ff_cold (``make linearity`` on
+       commit 3c6aeba), where the gain ahead of the amplifiers is 2 dB
+       higher; with the 1:20 divider of commit 835582c tt read -20.08 dBm.
      - ``iip3`` at ss_cold and ss_hot; the fault bb_amp_bias_ratio, caught
        by iip3; ``make linearity`` (doc/linearity.md)

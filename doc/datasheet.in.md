@@ -52,7 +52,7 @@ Intercepts of each stage are referred to the RF port through the measured gain a
 
 @MODEL@
 
-`make linearity` sweeps the model in power at every corner and writes doc/linearity.md, with the input 1 dB compression point and the two-tone curves. The specification holds IIP3 at the slow corners. At tt and ff_cold the gain ahead of the baseband amplifiers is about 2 dB higher, and doc/linearity.md shows the model at or just under -20 dBm there.
+`make linearity` sweeps the model in power at every corner and writes doc/linearity.md, with the input 1 dB compression point and the two-tone curves. The specification holds IIP3 at the slow corners. At tt and ff_cold the gain ahead of the baseband amplifiers is about 2 dB higher, and doc/linearity.md shows the model within 0.8 dB of -20 dBm there.
 
 The model carries noise sources at its input, its IF and its outputs, sized from the three terms of the noise bench at the same corner. ngspice's transient is noiseless and its .noise does not convert through the LO ports, so these sources were not exercised here, and the noise figure in the table comes from the receiver.
 
