@@ -46,7 +46,8 @@ module ferit_rx(vdd, vss, rf_p, rf_n, lo1_p, lo1_n, lo2i_p, lo2i_n, lo2q_p, lo2q
     parameter real q_trap = 2 from (0:inf);       // width of the trap's notch
     parameter real f_bb_node = 200e6 from (0:inf);
 
-    // Switching: the LO ports drive the mixers through a steep tanh
+    // Switching: the LO ports drive the mixers through a tanh, gentle enough
+    // that the integration error stays under the third-order products
     parameter real v_lo1 = 0.15 from (0:inf);
     parameter real v_lo2 = 0.3 from (0:inf);
 

@@ -154,7 +154,7 @@ model/ferit_rx.va is the receiver in Verilog-A, compiled with OpenVAF by `make m
 | baseband amplifiers | z = b + c b^3, a current from vdd into r_out and c_out, and the loads you connect | a_bb, iip3_bb, r_out, c_out, i_out, bb bench |
 | noise | white noise at the input, the IF and the outputs | the nf bench's three terms at the same corner |
 
-Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept in volts per tone. The block benches (model/rf_block.sp, if_block.sp, bb_block.sp) run inside two command benches of signoff/ferit.toml, through the corner's header and the run's cell netlists, and write model_card.spice and model_parameters.txt in the run's folder:
+Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept in volts per tone. Two shapes are set in the model rather than measured: the notch's width (q_trap 2, about the input loop's Q) and the baseband node's pole (200 MHz, which only keeps the LO products out of the amplifiers' cubic). Neither moves a gain that the model is compared on, because each gain is scaled to its measured value at its own frequency. The block benches (model/rf_block.sp, if_block.sp, bb_block.sp) run inside two command benches of signoff/ferit.toml, through the corner's header and the run's cell netlists, and write model_card.spice and model_parameters.txt in the run's folder:
 
 | bench | circuit | windows of 125 ns |
 |---|---|---|
