@@ -210,7 +210,8 @@ whose runs cover each case.
        assembled from the block benches at ss_hot on commit a338681).
      - misses iip3
      - The pair and its replica at L 0.55 um (0.52 V per tone at the input at
-       ss_hot for 1.1 dB of gain), after narrower pairs at the same current
+       ss_hot for 1.1 dB of gain, schematic, iip3 bench in the CI run of
+       commit 22d6793), after narrower pairs at the same current
        gave no better intercept. The model reads -18.27 dBm at ss_cold and
        -16.64 dBm at ss_hot (.ci/run on a clean clone of commit 22d6793,
        stack extracted), with the baseband amplifiers at -16.0 and -14.0

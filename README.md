@@ -108,7 +108,7 @@ The trap's capacitors meet at a common node that goes to vss through 1 kohm. In 
 
 The LO buffer draws 2.61 mA with 230 ohm loads, which gives 0.60 V per side at tt (the top of the plan's 0.5 to 0.6 V) and a 119 ps rise into the quad and the divider, and 0.49 V at slow transistors with best-case resistors (lo_buffer_tran, schematic, `make crossed` on commit ae62b3e). With the 1.95 mA and 280 ohm it had before, its swing there was 0.47 V (`make crossed` on commit 2ce57f0), which left the quad partly on and cost IF gain.
 
-The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps). The pair's length of 0.55 um sets its intercept: at 0.4 um the curvature of its output conductance limited it to 0.30 V per tone at the input at ss_hot, which left the model 0.4 dB short of the iip3 row, and 0.55 um gives 0.52 V for 1.1 dB of gain.
+The baseband amplifier carries 520 uA on each side, three times the first cut, with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors. Their noise was most of the baseband term, which the estimate adds to the front end's at the slow corners (doc/failures.md keeps the steps). The pair's length of 0.55 um sets its intercept: at 0.4 um the curvature of its output conductance limited it to 0.30 V per tone at the input at ss_hot (bb_block, schematic, cells of commit a338681), which left the model 0.4 dB short of the iip3 row, and 0.55 um gives 0.52 V (model_parameters.txt of the iip3 bench at ss_hot in the CI run of commit 22d6793) for 1.1 dB of gain.
 
 The divider rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis and its AC-coupled inputs are biased from a fixed reference. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. Weak cross-coupled inverters make each pair of outputs cross together, because a gap or an overlap between the two phases of one IF mixer changes its gain and so the I/Q balance. Its devices were widened until mismatch confined to the divider no longer set the I/Q phase spread, and its converter tail was then cut from 1:60 (where the tail sat in triode) to 1:30, which took it from 4.15 to 3.17 mA at tt (`make div2-power` on commit 872e583) with the phase spread at 0.743 degrees rms over 200 samples (`make iq100` on the same commit). A 1:20 tail with lighter output drivers drew 2.56 mA but spread the phase to 0.857 degrees rms, past the 0.75 degrees aimed at (doc/failures.md). The divider still takes over seven times its 0.5 mW share of the plan; the datasheet gives the split and the reasons.
 

@@ -225,39 +225,39 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: the commit is read before the page is opened; the page of that run was written again from its results with the output outside the tree, which names ae62b3e alone.
 
 ## Two-tone products on second-order bins
-- Failed: the first IF-mixer two-tone bench read a third-order slope near 1 at the baseband, and its lower product was a third of the fundamental (model/if_block.sp, IF tones at 816 and 824 MHz, ss_hot).
+- Failed: the first IF-mixer two-tone bench read a third-order slope near 1 at the baseband, and its lower product was a third of the fundamental (model/if_block.sp, IF tones at 816 and 824 MHz, ss_hot, cells of commit a338681 with the stack extracted).
 - Cause: with baseband tones at 16 and 24 MHz, 2 f1 - f2 falls on f2 - f1 (8 MHz) and 2 f2 - f1 on 2 f1 (32 MHz), so second-order products sat in the third-order bins.
 - Fix: baseband tones at 24 and 32 MHz (IF 824 and 832 MHz, RF 2.424 and 2.432 GHz), which give every product a bin of its own.
 
 ## Drift fit leaking a strong tone into a weak one
-- Failed: the baseband amplifier's two-tone bench read a third-order slope of 1.0, with the 16 MHz bin at a third of the 8 MHz tone in a window that held the 8 MHz tone alone (model/bb_block.sp).
+- Failed: the baseband amplifier's two-tone bench read a third-order slope of 1.0, with the 16 MHz bin at a third of the 8 MHz tone in a window that held the 8 MHz tone alone (model/bb_block.sp at ss_hot, schematic, working tree after commit a338681).
 - Cause: fourier::project_detrended fits a line beside one tone, and a line is not orthogonal to the other tones in the window, so the strong tone reached every other bin through the fitted line.
 - Fix: fourier::project_tones fits the drift against every tone of the window at once (with tests), and the block benches project with it.
 
 ## Intercept fit dividing integers
-- Failed: the model's two-tone sweep at -47 to -35 dBm read a fundamental slope of 0.935 where its own points rose 3.9 to 4.0 dB per 4 dB step.
+- Failed: the model's two-tone sweep at -47 to -35 dBm read a fundamental slope of 0.935 where its own points rose 3.9 to 4.0 dB per 4 dB step (model, a card assembled from the ss_hot block benches on the working tree after commit a338681).
 - Cause: ip3fit::line summed the mean of the levels as x / count, and Tcl divides two integers as integers, which moved the mean of whole-dB levels.
 - Fix: the count is a double; a test with whole-dB levels and exact lines checks both slopes and the intercept to 1e-9.
 
 ## IF mixers measured inside the receiver
-- Failed: with a test current injected into the IF nodes of the whole receiver, the IF mixers' third-order products did not grow as the cube of the level (ratios of 0.2 to 6 between 5 dB steps at ss_hot), whatever the level and at reltol 1e-3 and 1e-4 alike.
+- Failed: with a test current injected into the IF nodes of the whole receiver, the IF mixers' third-order products did not grow as the cube of the level (ratios of 0.2 to 6 between 5 dB steps at ss_hot, stack extracted, working tree after commit a338681), whatever the level and at reltol 1e-3 and 1e-4 alike.
 - Cause (most likely, not isolated): the LO1 quad folds every IF current to 1.6 GHz less its frequency, so the IF nodes carried tones at 768 and 776 MHz whose products land on the third-order bins.
 - Fix: the IF-mixer bench drives the mixers from a source of the tank's resonant impedance, with the stack running beside it as lo_buffer's load on an IF coil of its own.
 
 ## Level steps leaving tails in later windows
-- Failed: the first window after the one-tone gain window of the IF-mixer bench held a 8 MHz remainder of about 1% of the tone.
+- Failed: the first window after the one-tone gain window of the IF-mixer bench held an 8 MHz remainder of about 1% of the tone (ss_hot, stack extracted, working tree after commit a338681).
 - Cause: the baseband nodes settle with about 7 ns (1/(2 f_LO2 C_c) against the amplifier's input), and the window started 20 ns after the step.
 - Fix: 60 ns between each level step and its window in the IF-mixer bench, 40 ns in the RF bench.
 
 ## Numerical floor of the model's two-tone test
-- Failed: the model's third-order products at -55 dBm per tone lay above the cubic line (slope 2.5), and with every cubic of the model switched off the bins still held -96 to -118 dBm.
+- Failed: the model's third-order products at -55 dBm per tone lay above the cubic line (slope 2.5), and with every cubic of the model switched off the bins still held -96 to -118 dBm (model, a card assembled from the ss_hot block benches on the working tree after commit a338681).
 - Cause: integration error of the steep tanh switching at a 5 ps step.
-- Fix: reltol 1e-5 with a 1 ps step and gentler switching (tanh over 0.15 V for LO1 and 0.3 V for LO2, which changes the LO fundamental by less than 0.03 dB), a floor near -100 dBm, and levels of -47 to -35 dBm per tone, 12 dB under the cascade's intercept at the top.
+- Fix: reltol 1e-5 with a 1 ps step and gentler switching (tanh over 0.15 V for LO1 and 0.3 V for LO2, which changes the LO fundamental by less than 0.03 dB), which puts the floor near -94 dBc of the tones, and levels of -55 to -43 dBm per tone, about 25 dB under the cascade's intercept at the top.
 
 ## Baseband amplifier's intercept too low for the iip3 row
 - Failed: with the block parameters of ss_hot (RF section -10.3 dBm, IF mixers about -11 dBm and baseband amplifier -19 dBm, each referred to the port), the model's two-tone sweep read -20.4 dBm against the -20 dBm row (model card assembled from the block benches of commit a338681 before the whole iip3 bench ran).
 - Cause: the amplifier's third-order term came from the curvature of the output conductance of its 0.4 um pair, which grows with the gain, not from its transconductance; a pair at half or a quarter of the width with the same current gave no better intercept.
-- Fix: the pair and its replica at L 0.55 um, 0.52 V per tone at the input at ss_hot (0.30 V before) for 1.1 dB of gain (bb_block at all four corners); 0.6 um sat on a null of the third-order term that moved with the corner.
+- Fix: the pair and its replica at L 0.55 um, 0.52 V per tone at the input at ss_hot (0.30 V before) for 1.1 dB of gain (bb_block at all four corners, schematic, hand variants of the cells of commit a338681; 0.52 V again in the CI run of commit 22d6793); 0.6 um sat on a null of the third-order term that moved with the corner.
 
 ## IF mixers' gain from a resistive source
 - Failed: the IF-mixer bench driven from 235 ohm per side reads the mixers' gain 0.13 dB (ss_hot) and 0.45 dB (ss_cold) above what the same mixers give when the IF tank drives them inside the receiver (a_if_resistive_db against a_if_db, CI run of commit 835582c). A first reading of 1.6 dB compared the two-tone windows at 24 MHz with the one-tone gain at 8 MHz and was not like for like.
@@ -298,3 +298,18 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: make iq100 on commit 835582c, with the divider's converter tail at 1:20 and its output drivers lightened (2.56 mA at tt), read 0.857 degrees rms over 200 samples (0.780 at ss_cold, 0.928 at ss_hot) and 2.20 degrees worst, against 0.716 degrees on commit ae62b3e and the 0.75 degrees aimed at for the phase spread; every sample still met the rows.
 - Cause (likely, not isolated): the converter's slower edges and the weaker output pairs let mismatch move the LO2 edges further.
 - Fix: the converter tail at 1:30 with the original output drivers (3.17 mA at tt, `make div2-power` on commit 872e583), which gives 0.743 degrees rms and 1.79 degrees worst over 200 samples (make iq100 on commit 872e583).
+
+## Baseband bench reading its input's own products as linearity
+- Failed: the baseband amplifier's intercept first read 0.74 V per tone at its input at ss_hot, and after the joint projection the fit failed its slope check (2.19), because the third-order products at the output rose and fell between levels (model/bb_block.sp, schematic, working tree after commit a338681).
+- Cause: the amplifier's nonlinear input loads the 5.4 kohm source, so the input node carries its own third-order products, which pass to the output in anti-phase with those the amplifier makes and partly cancel them.
+- Fix: each output product has the input's product at that frequency, passed at the tone's gain, subtracted first (blocks::deembed, tests/test_blocks.tcl), which gives 0.30 V with the 0.4 um pair and clean slopes of 3.0 to 3.1.
+
+## Bench measures that named no vector
+- Failed: the baseband bench's output admittance came back as 'indexing a scalar', and the IF-mixer bench's power split as 'no such vector', which stopped the iip3 and model benches (working trees after commits a338681 and ef7a615).
+- Cause: `ac lin 2` gave one point, and `vdd_$block#branch` in a foreach read '$block#branch' as one variable name.
+- Fix: `ac lin 47 8e6 100e6` with its first and last points, and five measure lines written out.
+
+## Linearity record without its corners
+- Failed: the first `make linearity` (commit 835582c) wrote doc/linearity.md with every corner failed, 'Could not find include file build/linearity/spec/iip3/tt/header.spice'.
+- Cause: the record pointed the deck runner at the run folder by a path relative to the project, and ngspice runs in each deck's own folder.
+- Fix: model/linearity.tcl normalizes the folder first; the record was written again from the same runs.
