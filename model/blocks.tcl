@@ -93,6 +93,9 @@ proc blocks::two_tone_fit {name measured} {
         # A product near quadrature (a cubic with memory) counts as compressive,
         # so that in the model it adds to the other stages' products
         if {[catch {ip3fit::sign_of_cubic $fund_1 $fund_2 $im3_low} sign]} {
+            if {![string match "*sign unclear*" $sign]} {
+                error $sign
+            }
             set sign -1
         }
         lappend signs $sign
@@ -238,6 +241,9 @@ proc blocks::if_figures {folder} {
         set fit [expr {[dict get $fit_q iip3_db] < [dict get $fit_i iip3_db] ? $fit_q : $fit_i}]
         dict set fit from_slopes 1
     } message]} {
+        if {![string match "ip3fit: * slope *" $message]} {
+            error $message
+        }
         puts "blocks: IF mixers, $message; taking the lowest single-level intercept"
         set fit [single_level_bound [concat [dict get $measured bbi_d] [dict get $measured bbq_d]]]
     }
