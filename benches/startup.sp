@@ -9,6 +9,7 @@
 * Supply and reference ramp together
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Iref vdd iref pwl(0 0 {t_ramp} 10u)
+Ven en_drive 0 pwl(0 0 {t_ramp} {vdd})
 
 * RF port terminated, no tone
 Rport_p rf_p 0 50

@@ -81,3 +81,4 @@ C {iopin.sym} -400 120 0 0 {name=p_in_p lab=in_p}
 C {iopin.sym} -400 160 0 0 {name=p_in_n lab=in_n}
 C {iopin.sym} -400 200 0 0 {name=p_out_p lab=out_p}
 C {iopin.sym} -400 240 0 0 {name=p_out_n lab=out_n}
+C {iopin.sym} -400 -40 0 0 {name=p_en lab=en}

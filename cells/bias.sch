@@ -97,3 +97,12 @@ C {iopin.sym} -400 160 0 0 {name=p_ib_lo lab=ib_lo}
 C {iopin.sym} -400 200 0 0 {name=p_ib_bbi lab=ib_bbi}
 C {iopin.sym} -400 240 0 0 {name=p_ib_bbq lab=ib_bbq}
 C {iopin.sym} -400 280 0 0 {name=p_vb lab=vb}
+C {iopin.sym} -400 -40 0 0 {name=p_en lab=en}
+C {iopin.sym} -400 -80 0 0 {name=p_ib_div lab=ib_div}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=Mdiv l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1430 0 0 {name=l_div_d sig_type=std_logic lab=ib_div}
+C {lab_pin.sym} 820 1370 0 0 {name=l_div_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1400 0 0 {name=l_div_g sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 820 1400 0 0 {name=l_div_b sig_type=std_logic lab=vdd}
+T {20 uA to the divider's tail mirror, twice the reference like ib_lo} 840 1390 0 0 0.2 0.2 {}

@@ -29,9 +29,15 @@ L 7 60 70 80 70 {}
 T {vb} 55 64 0 1 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=en dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=iref dir=inout}
 B 5 -82.5 67.5 -77.5 72.5 {name=ib_lna dir=inout}
 B 5 77.5 7.5 82.5 12.5 {name=ib_lo dir=inout}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=ib_div dir=inout}
 B 5 77.5 27.5 82.5 32.5 {name=ib_bbi dir=inout}
 B 5 77.5 47.5 82.5 52.5 {name=ib_bbq dir=inout}
 B 5 77.5 67.5 82.5 72.5 {name=vb dir=inout}
+L 7 -80 -10 -60 -10 {}
+T {en} -55 -16 0 0 0.2 0.2 {}
+L 7 -80 -30 -60 -30 {}
+T {ib_div} -55 -36 0 0 0.2 0.2 {}

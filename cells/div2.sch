@@ -546,3 +546,5 @@ C {lab_pin.sym} 1260 2020 0 1 {name=l_MXQ2p_d sig_type=std_logic lab=qpx}
 C {lab_pin.sym} 1220 1990 0 0 {name=l_MXQ2p_g sig_type=std_logic lab=qnx}
 C {lab_pin.sym} 1260 1960 0 1 {name=l_MXQ2p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1990 0 1 {name=l_MXQ2p_b sig_type=std_logic lab=vdd}
+C {iopin.sym} -200 -30 0 0 {name=p_en lab=en}
+C {iopin.sym} -200 -60 0 0 {name=p_ib lab=ib}

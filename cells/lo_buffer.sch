@@ -72,3 +72,4 @@ C {lab_pin.sym} 200 690 0 0 {name=l_C5_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 340 660 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 340 630 0 0 {name=l_C6_p sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 340 690 0 0 {name=l_C6_m sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -30 0 0 {name=p_en lab=en}

@@ -13,7 +13,7 @@
 * Supply and the bias cell with its 10 uA reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-xbias vdd 0 iref ib_lna ib_lo ib_bbi ib_bbq vb bias
+xbias vdd 0 vdd iref ib_lna ib_lo ib_div_unused ib_bbi ib_bbq vb bias
 Rlna ib_lna 0 50k
 Rlo ib_lo 0 50k
 
@@ -30,8 +30,8 @@ Rsrc_p e_p in_p 2.7k
 Rsrc_n e_n in_n 2.7k
 
 * Amplifier under test, and the Q amplifier on the same bias cell
-xamp vdd 0 ib_bbi in_p in_n out_p out_n bb_amp
-xampq vdd 0 ib_bbq vb vb outq_p outq_n bb_amp
+xamp vdd 0 vdd ib_bbi in_p in_n out_p out_n bb_amp
+xampq vdd 0 vdd ib_bbq vb vb outq_p outq_n bb_amp
 
 * Output loads
 Rl_p out_p 0 10k

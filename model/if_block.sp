@@ -23,7 +23,7 @@ Vdd_div vdd_div 0 {vdd}
 Vdd_bb vdd_bb 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Iref vdd_bias iref 10u
-xbias vdd_bias 0 iref ib_lna ib_lo ib_bbi ib_bbq vb bias
+xbias vdd_bias 0 vdd_bias iref ib_lna ib_lo ib_div ib_bbi ib_bbq vb bias
 
 * LO1, 0.6 V peak to peak open circuit per side, 40 ps 10-90% edges
 Vlo_p elo_p 0 pulse(-0.3 0.3 0 50p 50p {0.5/f_lo-50p} {1/f_lo})
@@ -33,8 +33,8 @@ Rlo_n elo_n lo_in_n 50
 
 * LO path as in the receiver. The stack runs with its coils and an idle
 * port as lo_buffer's other load, its IF on a coil of its own.
-xlob vdd_lo 0 ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
-xdiv vdd_div 0 lo_p lo_n i_p i_n q_p q_n div2
+xlob vdd_lo 0 vdd_lo ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
+xdiv vdd_div 0 vdd_div ib_div lo_p lo_n i_p i_n q_p q_n div2
 xlm vdd_lm 0 ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n stack_p stack_n lna_mixer
 Rport_p g_p 0 50
 Rport_n g_n 0 50
@@ -59,8 +59,8 @@ Rif_n e_n if_n 235
 * IF mixers and baseband amplifiers with the output loads
 xmi 0 if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
 xmq 0 if_p if_n q_p q_n vb bbq_p bbq_n if_mixer
-xbbi vdd_bb 0 ib_bbi bbi_p bbi_n out_ip out_in bb_amp
-xbbq vdd_bb 0 ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
+xbbi vdd_bb 0 vdd_bb ib_bbi bbi_p bbi_n out_ip out_in bb_amp
+xbbq vdd_bb 0 vdd_bb ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
 Rload_ip out_ip 0 10k
 Cload_ip out_ip 0 1p
 Rload_in out_in 0 10k

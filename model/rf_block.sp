@@ -30,6 +30,7 @@
 * Supply and bias reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
+Ven en_drive 0 {vdd}
 
 * Tone envelopes: wanted, then image, then the two tones at four levels
 Venv_want env_want 0 pwl(0 {v_side} {t_w2-t_guard} {v_side} {t_w2-t_guard+t_ramp} 0)

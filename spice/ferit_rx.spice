@@ -5,10 +5,10 @@
 .param q_gate=20 q_source=8 q_trap=8 q_if=8
 .param f_band=2.4e9 f_if=0.81e9 f_image=0.8e9
 
-.subckt ferit_rx vdd vss iref rf_p rf_n lo_in_p lo_in_n out_ip out_in out_qp out_qn
+.subckt ferit_rx vdd vss iref en rf_p rf_n lo_in_p lo_in_n out_ip out_in out_qp out_qn
 
 * Bias distribution
-xbias vdd vss iref ib_lna ib_lo ib_bbi ib_bbq vb bias
+xbias vdd vss en iref ib_lna ib_lo ib_div ib_bbi ib_bbq vb bias
 
 * Gate inductors and bond wires
 xlg_p rf_p g_p coil l={lg_gate} q={q_gate} f={f_band}
@@ -23,14 +23,14 @@ xlt_n t_n vss coil l={lt_trap} q={q_trap} f={f_image}
 xlif if_p if_n vdd coil_ct l={lif_half} q={q_if} f={f_if} k={kif}
 
 * LO path
-xlob vdd vss ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
-xdiv vdd vss lo_p lo_n i_p i_n q_p q_n div2
+xlob vdd vss en ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
+xdiv vdd vss en ib_div lo_p lo_n i_p i_n q_p q_n div2
 
 * IF mixers and baseband amplifiers
 xmi vss if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
 xmq vss if_p if_n q_p q_n vb bbq_p bbq_n if_mixer
-xbbi vdd vss ib_bbi bbi_p bbi_n out_ip out_in bb_amp
-xbbq vdd vss ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
+xbbi vdd vss en ib_bbi bbi_p bbi_n out_ip out_in bb_amp
+xbbq vdd vss en ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
 
 * Wire loads between blocks
 xw_lo_p lo_p vss cparasitic C=20f

@@ -11,7 +11,7 @@ Vinn sn vss dc 0.25 ac -0.5
 Rsp sp in_p 2k
 Rsn sn in_n 2k
 
-Xamp vdd vss ib in_p in_n out_p out_n bb_amp
+Xamp vdd vss vdd ib in_p in_n out_p out_n bb_amp
 
 * Load the outputs
 Rlp out_p vss 10k

@@ -5,7 +5,7 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Iref vdd iref 10u
 
-Xbias vdd vss iref lna lo bbi bbq vb bias
+Xbias vdd vss vdd iref lna lo ib_div_unused bbi bbq vb bias
 
 * Load sourced outputs with nMOS diodes and sunk outputs with pMOS diodes,
 * one of each near 0.4 V and one near 0.7 V

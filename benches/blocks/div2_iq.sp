@@ -12,10 +12,10 @@ Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
 * place the blocks and their loads
-xbuf vlo 0 ib lo_in_p lo_in_n lo_p lo_n lo_buffer
+xbuf vlo 0 vlo ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xdiv vdiv 0 lo_p lo_n i_p i_n q_p q_n div2
+xdiv vdiv 0 vdiv ib_div_xdiv lo_p lo_n i_p i_n q_p q_n div2
 xlip i_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xlin i_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xlqp q_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1

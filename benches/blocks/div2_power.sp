@@ -13,10 +13,10 @@ Rsp sp lo_in_p 50
 Rsn sn lo_in_n 50
 
 * place the blocks, the quad's LO load and the real IF mixers
-xbuf vlo vss ib lo_in_p lo_in_n lo_p lo_n lo_buffer
+xbuf vlo vss vlo ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xdiv vdiv vss lo_p lo_n i_p i_n q_p q_n div2
+xdiv vdiv vss vdiv ib_div_xdiv lo_p lo_n i_p i_n q_p q_n div2
 Vsip i_p mi_p 0
 Vsin i_n mi_n 0
 Vsqp q_p mq_p 0

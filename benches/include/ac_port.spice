@@ -3,6 +3,7 @@
 * Supply and bias reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
+Ven en_drive 0 {vdd}
 
 * RF port, two 50 ohm halves driven in antiphase
 Vrf_p e_p 0 dc 0 ac 0.5

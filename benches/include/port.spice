@@ -3,6 +3,7 @@
 * Supply and bias reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
+Ven en_drive 0 {vdd}
 
 * RF port, two 50 ohm halves in antiphase
 * The wanted tone runs from t = 0 to t_switch, where a copy in antiphase
