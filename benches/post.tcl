@@ -46,12 +46,21 @@ proc post_image {folder} {
     report [baseband::image_gains $table $windows] {image_i_db image_q_db}
 }
 
-# Supply settling and divider quadrature after the LO starts
+# Settling after the supply ramp, then divider quadrature
 proc post_startup {folder} {
     set table [fourier::read_table [file join $folder startup.dat]]
-    set windows [fourier::read_keys [file join $folder startup.win] {ramp_end lo_start vdd f_lo}]
+    set windows [fourier::read_keys [file join $folder startup.win] {start lo_start vdd f_lo}]
     set figures [startup::analyse $table $windows]
-    report $figures {settle_ns current_settle_ns idle_ma rest_ok rest_worst_frac toggle_ok quadrature_ok iq_spacing_deg}
+    report $figures {settle_ns current_settle_ns output_settle_ns idle_ma output_v moved_share still_ok rest_ok toggle_ok quadrature_ok iq_spacing_deg}
+}
+
+# Settling after en rises from a steady power-down, then divider quadrature
+proc post_wake {folder} {
+    set table [fourier::read_table [file join $folder wake.dat]]
+    set windows [fourier::read_keys [file join $folder wake.win] {start steady_before lo_start vdd f_lo}]
+    set figures [startup::analyse $table $windows]
+    dict set figures wake_ns [dict get $figures settle_ns]
+    report $figures {wake_ns current_settle_ns output_settle_ns idle_ma pd_ua output_v moved_share still_ok rest_ok toggle_ok quadrature_ok iq_spacing_deg}
 }
 
 # Noise figure estimate from the gains and the four .noise reports
@@ -92,7 +101,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 if {[info commands post_$mode] eq ""} {
-    puts stderr "post: unknown mode '$mode' (baseband, image, startup or nf)"
+    puts stderr "post: unknown mode '$mode' (baseband, image, startup, wake or nf)"
     exit 1
 }
 if {[catch {post_$mode $env(SIGNOFF_DIR)} message]} {
