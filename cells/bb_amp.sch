@@ -5,13 +5,13 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mrep l=0.55u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mrep l=0.55u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=7.6p ad=6.8p ps=45.52u pd=41.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {replica: one of the 52 amplifier fingers, 10 uA sets 520 uA per side} 40 -10 0 0 0.2 0.2 {}
+T {replica: four of the amplifier's 10 um fingers at 40 uA, 1:13, so 520 uA per side; 40 uA rather than 10 gives the gm that settles the gates within the wake window} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mp l=0.55u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X as=101.8p ad=98.8p ps=560.36u pd=539.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=out_p}
@@ -82,3 +82,153 @@ C {iopin.sym} -400 160 0 0 {name=p_in_n lab=in_n}
 C {iopin.sym} -400 200 0 0 {name=p_out_p lab=out_p}
 C {iopin.sym} -400 240 0 0 {name=p_out_n lab=out_n}
 C {iopin.sym} -400 -40 0 0 {name=p_en lab=en}
+C {iopin.sym} -400 -80 0 0 {name=p_vb lab=vb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mpd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1230 0 0 {name=l_mpd_d sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1170 0 0 {name=l_mpd_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l_mpd_g sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1200 0 0 {name=l_mpd_b sig_type=std_logic lab=vdd}
+T {holds the replica gate, and through Rb the pair, at vdd in power-down} 40 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mie_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1370 0 0 {name=l_mie_n_d sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1430 0 0 {name=l_mie_n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1400 0 0 {name=l_mie_n_g sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1400 0 0 {name=l_mie_n_b sig_type=std_logic lab=vss}
+T {en inverter, minimum size} 40 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mie_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1630 0 0 {name=l_mie_p_d sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1570 0 0 {name=l_mie_p_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l_mie_p_g sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1600 0 0 {name=l_mie_p_b sig_type=std_logic lab=vdd}
+T {pMOS twice the nMOS width} 40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=Mrst l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1970 0 0 {name=l_mrst_d sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 2030 0 0 {name=l_mrst_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2000 0 0 {name=l_mrst_g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 2000 0 0 {name=l_mrst_b sig_type=std_logic lab=vss}
+T {empties Cd in power-down, so every wake gets the whole window} 40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mna1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.7u pd=16.7u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1170 0 0 {name=l_mna1_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 420 1230 0 0 {name=l_mna1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1200 0 0 {name=l_mna1_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 420 1200 0 0 {name=l_mna1_b sig_type=std_logic lab=vss}
+T {window NOR, nMOS strong so it trips near 0.25 V: the precharge pull-down ends} 440 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Mna2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.7u pd=16.7u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1370 0 0 {name=l_mna2_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 420 1430 0 0 {name=l_mna2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1400 0 0 {name=l_mna2_g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 1400 0 0 {name=l_mna2_b sig_type=std_logic lab=vss}
+T {window NOR, en side} 440 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=Mpa1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1630 0 0 {name=l_mpa1_d sig_type=std_logic lab=ana}
+C {lab_pin.sym} 420 1570 0 0 {name=l_mpa1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1600 0 0 {name=l_mpa1_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 420 1600 0 0 {name=l_mpa1_b sig_type=std_logic lab=vdd}
+T {window NOR, weak pMOS series pair} 440 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=Mpa2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1830 0 0 {name=l_mpa2_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 420 1770 0 0 {name=l_mpa2_s sig_type=std_logic lab=ana}
+C {lab_pin.sym} 380 1800 0 0 {name=l_mpa2_g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 1800 0 0 {name=l_mpa2_b sig_type=std_logic lab=vdd}
+T {window NOR, weak pMOS series pair} 440 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=Mbn l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1970 0 0 {name=l_mbn_d sig_type=std_logic lab=b}
+C {lab_pin.sym} 420 2030 0 0 {name=l_mbn_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2000 0 0 {name=l_mbn_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 420 2000 0 0 {name=l_mbn_b sig_type=std_logic lab=vss}
+T {hold inverter, weak nMOS so it trips near 0.75 V: the switches open} 440 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=Mbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 2230 0 0 {name=l_mbp_d sig_type=std_logic lab=b}
+C {lab_pin.sym} 420 2170 0 0 {name=l_mbp_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2200 0 0 {name=l_mbp_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 420 2200 0 0 {name=l_mbp_b sig_type=std_logic lab=vdd}
+T {hold inverter, strong pMOS} 440 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=Mcn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 2370 0 0 {name=l_mcn_d sig_type=std_logic lab=bx}
+C {lab_pin.sym} 420 2430 0 0 {name=l_mcn_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2400 0 0 {name=l_mcn_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 420 2400 0 0 {name=l_mcn_b sig_type=std_logic lab=vss}
+T {complement of the hold signal for the pMOS halves} 440 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2600 0 0 {name=Mcp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 2630 0 0 {name=l_mcp_d sig_type=std_logic lab=bx}
+C {lab_pin.sym} 420 2570 0 0 {name=l_mcp_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2600 0 0 {name=l_mcp_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 420 2600 0 0 {name=l_mcp_b sig_type=std_logic lab=vdd}
+T {complement of the hold signal} 440 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Msk l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1170 0 0 {name=l_msk_d sig_type=std_logic lab=ib}
+C {lab_pin.sym} 820 1230 0 0 {name=l_msk_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1200 0 0 {name=l_msk_g sig_type=std_logic lab=a}
+C {lab_pin.sym} 820 1200 0 0 {name=l_msk_b sig_type=std_logic lab=vss}
+T {sink of about 100 uA while a is high: pulls the gates down from vdd after power-down} 840 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mtpn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1370 0 0 {name=l_mtpn_d sig_type=std_logic lab=g_p}
+C {lab_pin.sym} 820 1430 0 0 {name=l_mtpn_s sig_type=std_logic lab=ib}
+C {lab_pin.sym} 780 1400 0 0 {name=l_mtpn_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 820 1400 0 0 {name=l_mtpn_b sig_type=std_logic lab=vss}
+T {gate-plate switch to the replica, nMOS half} 840 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=Mtpp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1630 0 0 {name=l_mtpp_d sig_type=std_logic lab=g_p}
+C {lab_pin.sym} 820 1570 0 0 {name=l_mtpp_s sig_type=std_logic lab=ib}
+C {lab_pin.sym} 780 1600 0 0 {name=l_mtpp_g sig_type=std_logic lab=bx}
+C {lab_pin.sym} 820 1600 0 0 {name=l_mtpp_b sig_type=std_logic lab=vdd}
+T {gate-plate switch, pMOS half: the gates swing up to vdd} 840 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=Mtnn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 1770 0 0 {name=l_mtnn_d sig_type=std_logic lab=g_n}
+C {lab_pin.sym} 820 1830 0 0 {name=l_mtnn_s sig_type=std_logic lab=ib}
+C {lab_pin.sym} 780 1800 0 0 {name=l_mtnn_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 820 1800 0 0 {name=l_mtnn_b sig_type=std_logic lab=vss}
+T {matched to Mtpn} 840 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=Mtnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2030 0 0 {name=l_mtnp_d sig_type=std_logic lab=g_n}
+C {lab_pin.sym} 820 1970 0 0 {name=l_mtnp_s sig_type=std_logic lab=ib}
+C {lab_pin.sym} 780 2000 0 0 {name=l_mtnp_g sig_type=std_logic lab=bx}
+C {lab_pin.sym} 820 2000 0 0 {name=l_mtnp_b sig_type=std_logic lab=vdd}
+T {matched to Mtpp} 840 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=Mbsp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2170 0 0 {name=l_mbsp_d sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 820 2230 0 0 {name=l_mbsp_s sig_type=std_logic lab=vb}
+C {lab_pin.sym} 780 2200 0 0 {name=l_mbsp_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 820 2200 0 0 {name=l_mbsp_b sig_type=std_logic lab=vss}
+T {input-plate switch to vb, which the bias cell drives from a follower} 840 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Mbsn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2370 0 0 {name=l_mbsn_d sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 820 2430 0 0 {name=l_mbsn_s sig_type=std_logic lab=vb}
+C {lab_pin.sym} 780 2400 0 0 {name=l_mbsn_g sig_type=std_logic lab=b}
+C {lab_pin.sym} 820 2400 0 0 {name=l_mbsn_b sig_type=std_logic lab=vss}
+T {matched to Mbsp} 840 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=Cd model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l_cd_a sig_type=std_logic lab=d}
+C {lab_pin.sym} 1400 1230 0 0 {name=l_cd_b sig_type=std_logic lab=vss}
+T {4 pF: with Rd, d passes the NOR's trip (precharge ends) near 0.35 us and the hold inverter's (switches open) near 1 us} 1420 1190 0 0 0.2 0.2 {}
+T {Wake: while d is below the NOR's trip, Msk pulls the gate plates below their level while vb's follower pulls the input plates up to vb; then the replica pulls the gates up; until d passes the hold inverter's trip, both plates stay on their bias nodes, so each coupling capacitor leaves the window holding exactly its bias voltage} 0 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=Rd w=0.5u l=576u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1370 0 0 {name=l_rd_a sig_type=std_logic lab=en}
+C {lab_pin.sym} 1400 1430 0 0 {name=l_rd_b sig_type=std_logic lab=d}
+T {300k into Cd: a 1.2 us time constant that follows en, so after a supply ramp the window closes about 1 us after the supply has arrived} 1420 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=Msv l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 2570 0 0 {name=l_msv_d sig_type=std_logic lab=vb}
+C {lab_pin.sym} 820 2630 0 0 {name=l_msv_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 2600 0 0 {name=l_msv_g sig_type=std_logic lab=a}
+C {lab_pin.sym} 820 2600 0 0 {name=l_msv_b sig_type=std_logic lab=vss}
+T {pulls vb and the input plates below their level while a is high, so the follower finishes every precharge from below} 840 2590 0 0 0.2 0.2 {}

@@ -29,9 +29,12 @@ B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=en dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=ib dir=inout}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=vb dir=inout}
 B 5 -82.5 67.5 -77.5 72.5 {name=in_p dir=inout}
 B 5 77.5 7.5 82.5 12.5 {name=in_n dir=inout}
 B 5 77.5 27.5 82.5 32.5 {name=out_p dir=inout}
 B 5 77.5 47.5 82.5 52.5 {name=out_n dir=inout}
 L 7 -80 -10 -60 -10 {}
 T {en} -55 -16 0 0 0.2 0.2 {}
+L 7 -80 -30 -60 -30 {}
+T {vb} -55 -36 0 0 0.2 0.2 {}

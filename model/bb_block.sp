@@ -30,8 +30,8 @@ Rsrc_p e_p in_p 2.7k
 Rsrc_n e_n in_n 2.7k
 
 * Amplifier under test, and the Q amplifier on the same bias cell
-xamp vdd 0 vdd ib_bbi in_p in_n out_p out_n bb_amp
-xampq vdd 0 vdd ib_bbq vb vb outq_p outq_n bb_amp
+xamp vdd 0 vdd ib_bbi vb in_p in_n out_p out_n bb_amp
+xampq vdd 0 vdd ib_bbq vb vb vb outq_p outq_n bb_amp
 
 * Output loads
 Rl_p out_p 0 10k

@@ -59,8 +59,8 @@ Rif_n e_n if_n 235
 * IF mixers and baseband amplifiers with the output loads
 xmi 0 if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
 xmq 0 if_p if_n q_p q_n vb bbq_p bbq_n if_mixer
-xbbi vdd_bb 0 vdd_bb ib_bbi bbi_p bbi_n out_ip out_in bb_amp
-xbbq vdd_bb 0 vdd_bb ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
+xbbi vdd_bb 0 vdd_bb ib_bbi vb bbi_p bbi_n out_ip out_in bb_amp
+xbbq vdd_bb 0 vdd_bb ib_bbq vb bbq_p bbq_n out_qp out_qn bb_amp
 Rload_ip out_ip 0 10k
 Cload_ip out_ip 0 1p
 Rload_in out_in 0 10k

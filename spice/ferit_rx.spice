@@ -29,8 +29,8 @@ xdiv vdd vss en ib_div lo_p lo_n i_p i_n q_p q_n div2
 * IF mixers and baseband amplifiers
 xmi vss if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
 xmq vss if_p if_n q_p q_n vb bbq_p bbq_n if_mixer
-xbbi vdd vss en ib_bbi bbi_p bbi_n out_ip out_in bb_amp
-xbbq vdd vss en ib_bbq bbq_p bbq_n out_qp out_qn bb_amp
+xbbi vdd vss en ib_bbi vb bbi_p bbi_n out_ip out_in bb_amp
+xbbq vdd vss en ib_bbq vb bbq_p bbq_n out_qp out_qn bb_amp
 
 * Wire loads between blocks
 xw_lo_p lo_p vss cparasitic C=20f

@@ -3,6 +3,7 @@ bb_amp gain, bandwidth and output DC
 * Power the cell
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vvbx vbx vss 0.25
 Iib ib vss 10u
 
 * Drive it differentially around vb from the mixer's baseband resistance
@@ -11,7 +12,7 @@ Vinn sn vss dc 0.25 ac -0.5
 Rsp sp in_p 2k
 Rsn sn in_n 2k
 
-Xamp vdd vss vdd ib in_p in_n out_p out_n bb_amp
+Xamp vdd vss vdd ib vbx in_p in_n out_p out_n bb_amp
 
 * Load the outputs
 Rlp out_p vss 10k

@@ -9,6 +9,7 @@ bb_amp two-tone third-order intercept
 * Power both copies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vvbx vbx vss 0.25
 Iiba iba vss 10u
 Iibb ibb vss 10u
 
@@ -21,7 +22,7 @@ Va1n a1n vss dc 0.25 sin(0.25 {-ah} 7meg)
 Va2n a2n a1n sin(0 {-ah} 9meg)
 Rap a2p ina_p 2k
 Ran a2n ina_n 2k
-Xampa vdd vss vdd iba ina_p ina_n oa_p oa_n bb_amp
+Xampa vdd vss vdd iba vbx ina_p ina_n oa_p oa_n bb_amp
 
 Vb1p b1p vss dc 0.25 sin(0.25 {aq} 7meg)
 Vb2p b2p b1p sin(0 {aq} 9meg)
@@ -29,7 +30,7 @@ Vb1n b1n vss dc 0.25 sin(0.25 {-aq} 7meg)
 Vb2n b2n b1n sin(0 {-aq} 9meg)
 Rbp b2p inb_p 2k
 Rbn b2n inb_n 2k
-Xampb vdd vss vdd ibb inb_p inb_n ob_p ob_n bb_amp
+Xampb vdd vss vdd ibb vbx inb_p inb_n ob_p ob_n bb_amp
 
 * Load the outputs
 Rlap oa_p vss 10k

@@ -40,9 +40,9 @@ Rloqn sloqn loq_n 200
 * Place both mixers, since the Q mixer cancels the image that the I mixer
 * alone would return to the tank
 Xmix vss if_p if_n lo_p lo_n vb bb_p bb_n if_mixer
-Xamp vdd vss vdd ib bb_p bb_n out_p out_n bb_amp
+Xamp vdd vss vdd ib vbs bb_p bb_n out_p out_n bb_amp
 Xmixq vss if_p if_n loq_p loq_n vb bbq_p bbq_n if_mixer
-Xampq vdd vss vdd ibq bbq_p bbq_n outq_p outq_n bb_amp
+Xampq vdd vss vdd ibq vbs bbq_p bbq_n outq_p outq_n bb_amp
 
 * Load the outputs
 Rlp out_p vss 10k
