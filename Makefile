@@ -34,8 +34,8 @@ build/ferit_rx.osdi: model/ferit_rx.va
 unit:
 	tclsh tests/all.tcl
 
-# Receiver at the typical corner
-sim: netlists
+# Receiver at the typical corner, with the drawn stack extracted
+sim: netlists model layout merged
 	signoff sim signoff/ferit.toml rx --corner tt
 	@cat build/signoff/ferit.sim.rx/spec/table.md
 
