@@ -111,48 +111,48 @@ C {lab_pin.sym} 20 2030 0 0 {name=l_mrst_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l_mrst_g sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 2000 0 0 {name=l_mrst_b sig_type=std_logic lab=vss}
 T {empties Cd in power-down, so every wake gets the whole window} 40 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mna1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.7u pd=16.7u
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mna1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1170 0 0 {name=l_mna1_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 1230 0 0 {name=l_mna1_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 1200 0 0 {name=l_mna1_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 380 1200 0 0 {name=l_mna1_g sig_type=std_logic lab=da}
 C {lab_pin.sym} 420 1200 0 0 {name=l_mna1_b sig_type=std_logic lab=vss}
-T {window NOR, nMOS strong so it trips near 0.25 V: the precharge pull-down ends} 440 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Mna2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.7u pd=16.7u
+T {window NOR on da: the pull-down ends near 0.2 us} 440 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Mna2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1370 0 0 {name=l_mna2_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 1430 0 0 {name=l_mna2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1400 0 0 {name=l_mna2_g sig_type=std_logic lab=enb}
 C {lab_pin.sym} 420 1400 0 0 {name=l_mna2_b sig_type=std_logic lab=vss}
 T {window NOR, en side} 440 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=Mpa1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=Mpa1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1630 0 0 {name=l_mpa1_d sig_type=std_logic lab=ana}
 C {lab_pin.sym} 420 1570 0 0 {name=l_mpa1_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 1600 0 0 {name=l_mpa1_g sig_type=std_logic lab=d}
+C {lab_pin.sym} 380 1600 0 0 {name=l_mpa1_g sig_type=std_logic lab=da}
 C {lab_pin.sym} 420 1600 0 0 {name=l_mpa1_b sig_type=std_logic lab=vdd}
-T {window NOR, weak pMOS series pair} 440 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=Mpa2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+T {window NOR, series pMOS pair} 440 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=Mpa2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1830 0 0 {name=l_mpa2_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 1770 0 0 {name=l_mpa2_s sig_type=std_logic lab=ana}
 C {lab_pin.sym} 380 1800 0 0 {name=l_mpa2_g sig_type=std_logic lab=enb}
 C {lab_pin.sym} 420 1800 0 0 {name=l_mpa2_b sig_type=std_logic lab=vdd}
-T {window NOR, weak pMOS series pair} 440 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=Mbn l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+T {window NOR, series pMOS pair} 440 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=Mbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1970 0 0 {name=l_mbn_d sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 2030 0 0 {name=l_mbn_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2000 0 0 {name=l_mbn_g sig_type=std_logic lab=d}
 C {lab_pin.sym} 420 2000 0 0 {name=l_mbn_b sig_type=std_logic lab=vss}
-T {hold inverter, weak nMOS so it trips near 0.75 V: the switches open} 440 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=Mbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {hold inverter on d, trip near 0.55 vdd: the switches open near 1 us} 440 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=Mbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 2230 0 0 {name=l_mbp_d sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 2170 0 0 {name=l_mbp_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 2200 0 0 {name=l_mbp_g sig_type=std_logic lab=d}
 C {lab_pin.sym} 420 2200 0 0 {name=l_mbp_b sig_type=std_logic lab=vdd}
-T {hold inverter, strong pMOS} 440 2190 0 0 0.2 0.2 {}
+T {hold inverter, pMOS four times the nMOS} 440 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=Mcn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 2370 0 0 {name=l_mcn_d sig_type=std_logic lab=bx}
@@ -174,28 +174,28 @@ C {lab_pin.sym} 820 1230 0 0 {name=l_msk_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1200 0 0 {name=l_msk_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 820 1200 0 0 {name=l_msk_b sig_type=std_logic lab=vss}
 T {sink of about 100 uA while a is high: pulls the gates down from vdd after power-down} 840 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mtpn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mtpn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.7u pd=32.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1370 0 0 {name=l_mtpn_d sig_type=std_logic lab=g_p}
 C {lab_pin.sym} 820 1430 0 0 {name=l_mtpn_s sig_type=std_logic lab=ib}
 C {lab_pin.sym} 780 1400 0 0 {name=l_mtpn_g sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 1400 0 0 {name=l_mtpn_b sig_type=std_logic lab=vss}
-T {gate-plate switch to the replica, nMOS half} 840 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=Mtpp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {gate-plate switch to the replica, nMOS half; 16u because at ss_cold the replica level of 0.56 V leaves both halves near threshold} 840 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=Mtpp l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.7u pd=32.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1630 0 0 {name=l_mtpp_d sig_type=std_logic lab=g_p}
 C {lab_pin.sym} 820 1570 0 0 {name=l_mtpp_s sig_type=std_logic lab=ib}
 C {lab_pin.sym} 780 1600 0 0 {name=l_mtpp_g sig_type=std_logic lab=bx}
 C {lab_pin.sym} 820 1600 0 0 {name=l_mtpp_b sig_type=std_logic lab=vdd}
 T {gate-plate switch, pMOS half: the gates swing up to vdd} 840 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=Mtnn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=Mtnn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.7u pd=32.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1770 0 0 {name=l_mtnn_d sig_type=std_logic lab=g_n}
 C {lab_pin.sym} 820 1830 0 0 {name=l_mtnn_s sig_type=std_logic lab=ib}
 C {lab_pin.sym} 780 1800 0 0 {name=l_mtnn_g sig_type=std_logic lab=b}
 C {lab_pin.sym} 820 1800 0 0 {name=l_mtnn_b sig_type=std_logic lab=vss}
 T {matched to Mtpn} 840 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=Mtnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=Mtnp l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.7u pd=32.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 2030 0 0 {name=l_mtnp_d sig_type=std_logic lab=g_n}
 C {lab_pin.sym} 820 1970 0 0 {name=l_mtnp_s sig_type=std_logic lab=ib}
@@ -232,3 +232,18 @@ C {lab_pin.sym} 820 2630 0 0 {name=l_msv_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 2600 0 0 {name=l_msv_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 820 2600 0 0 {name=l_msv_b sig_type=std_logic lab=vss}
 T {pulls vb and the input plates below their level while a is high, so the follower finishes every precharge from below} 840 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=Rda w=0.5u l=576u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1570 0 0 {name=l_rda_a sig_type=std_logic lab=en}
+C {lab_pin.sym} 1400 1630 0 0 {name=l_rda_b sig_type=std_logic lab=da}
+T {300k, matched to Rd} 1420 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=Cda model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1770 0 0 {name=l_cda_a sig_type=std_logic lab=da}
+C {lab_pin.sym} 1400 1830 0 0 {name=l_cda_b sig_type=std_logic lab=vss}
+T {1 pF: a quarter of Cd, so the pull-down phase keeps its share of the window at every corner} 1420 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Mrsta l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2170 0 0 {name=l_mrsta_d sig_type=std_logic lab=da}
+C {lab_pin.sym} 20 2230 0 0 {name=l_mrsta_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2200 0 0 {name=l_mrsta_g sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 2200 0 0 {name=l_mrsta_b sig_type=std_logic lab=vss}
+T {empties Cda in power-down} 40 2190 0 0 0.2 0.2 {}

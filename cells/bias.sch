@@ -16,21 +16,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mbbi l=4u w=8u ng=8 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=ib_bbi}
 C {lab_pin.sym} 20 230 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1:4, 40 uA sunk, separate from Mbbq for I/Q balance; gate on ng, off in power-down} 40 190 0 0 0.2 0.2 {}
+T {1:4, 40 uA sunk, separate from Mbbq for I/Q balance} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mbbq l=4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.82p ad=1.52p ps=13.6u pd=11u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 370 0 0 {name=l13 sig_type=std_logic lab=ib_bbq}
 C {lab_pin.sym} 20 430 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {1:4, 40 uA sunk} 40 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mfeed l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 630 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=ng}
+C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 600 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {1:1, 10 uA into the pMOS diode} 40 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mpref l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -70,9 +70,9 @@ C {lab_pin.sym} 1600 170 0 0 {name=l53 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1600 230 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {2 pF: bypasses vb, corner near 3 MHz} 1620 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=Cng model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l57 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1600 370 0 0 {name=l57 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1600 430 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {1 pF: filters the nMOS gate line behind its switch} 1620 390 0 0 0.2 0.2 {}
+T {1 pF: filters the nMOS gate line} 1620 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cpg model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l61 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1600 630 0 0 {name=l62 sig_type=std_logic lab=vdd}
@@ -120,20 +120,13 @@ C {lab_pin.sym} 20 1970 0 0 {name=l_minv_p_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2000 0 0 {name=l_minv_p_g sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 2000 0 0 {name=l_minv_p_b sig_type=std_logic lab=vdd}
 T {pMOS twice the nMOS width for a mid-rail trip} 40 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Mpass l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2170 0 0 {name=l_mpass_d sig_type=std_logic lab=ng}
-C {lab_pin.sym} 20 2230 0 0 {name=l_mpass_s sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 2200 0 0 {name=l_mpass_g sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 2200 0 0 {name=l_mpass_b sig_type=std_logic lab=vss}
-T {ties the mirror gate line to the reference diode while en is high; about 2 kohm, 75 ns into Cng} 40 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mng_off l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2370 0 0 {name=l_mng_off_d sig_type=std_logic lab=ng}
+C {lab_pin.sym} 20 2370 0 0 {name=l_mng_off_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 2430 0 0 {name=l_mng_off_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l_mng_off_g sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 2400 0 0 {name=l_mng_off_b sig_type=std_logic lab=vss}
-T {holds the nMOS mirror gates at vss in power-down} 40 2390 0 0 0.2 0.2 {}
+T {holds the nMOS mirror gates at vss in power-down; the reference current then flows to vss through it, so no pass switch sits in the gate line to slow the wake} 40 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mpg_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2630 0 0 {name=l_mpg_off_d sig_type=std_logic lab=pgate}
@@ -142,7 +135,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l_mpg_off_g sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 2600 0 0 {name=l_mpg_off_b sig_type=std_logic lab=vdd}
 T {holds the pMOS mirror gates at vdd in power-down} 40 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 600 0 0 {name=Cw_ng model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 570 0 0 {name=l_cw_ng_a sig_type=std_logic lab=ng}
+C {lab_pin.sym} 2200 570 0 0 {name=l_cw_ng_a sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2200 630 0 0 {name=l_cw_ng_b sig_type=std_logic lab=vss}
 T {wire load estimate, gate line} 2220 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=Mvd l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.4u pd=10.8u

@@ -313,3 +313,33 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the first `make linearity` (commit 835582c) wrote doc/linearity.md with every corner failed, 'Could not find include file build/linearity/spec/iip3/tt/header.spice'.
 - Cause: the record pointed the deck runner at the run folder by a path relative to the project, and ngspice runs in each deck's own folder.
 - Fix: model/linearity.tcl normalizes the folder first; the record was written again from the same runs.
+
+## Start-up read at a fixed time
+- Failed: the startup bench took the final supply current as its mean at 2.9 to 3.0 us and printed 1474 ns at ss_cold, while the baseband outputs were still far from their level. Read over 200 us with the LO idle (benches/startup.sp, commit 70ce3b4 on the circuits of commit db77127), the outputs came within 10 mV of their settled value only after 139.7 us at tt and 148.0 us at ss_cold.
+- Cause: each 9 pF baseband coupling capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us, and the bench never looked that far.
+- Fix: the bench runs 200 us, takes each settled value as the mean of the last 10 us and fails when anything still moves there (benches/startup.tcl, tests/test_startup.tcl); the coupling is precharged on wake (next notes).
+
+## Baseband amplifier DC-coupled to the IF mixer
+- Failed: with the coupling capacitors removed and each if_mixer's baseband node biased through 100 kohm from the amplifier's replica, the outputs settled in 1.1 us but cg fell from 31.57 to 21.34 dB at tt (rx, a private copy of commit db77127's netlists).
+- Cause: the switches' sources then sit at the pMOS gate level near 0.6 V, so LO2 at 1.2 V leaves them a gate overdrive of about 0.2 V and they no longer commutate.
+- Fix: the capacitors stay, and both plates are precharged instead.
+
+## Precharge window inside the supply ramp
+- Failed: the first precharge (a window from a 2.5 uA copy of the replica current into 4 pF) left the outputs 80 mV off after a supply ramp and 10 mV off after a wake (dbg copies of the startup and wake benches at tt, working tree after commit 70ce3b4).
+- Cause: the window opened and closed during the ramp, vb rose past its level while its follower could not pull it down, and the gates' pull-down fought the replica's pull-up; the wake window was 0.65 us, too short for the replica's 10 uA to finish the gates.
+- Fix: a 300 kohm and 4 pF delay from en, which follows the supply, a pull-down on vb as well as on the gates while the window opens, so both plates finish from below where their drivers are strong.
+
+## Follower gate capacitor slowing the wake
+- Failed: a 2 pF capacitor on the vb follower's gate let vb fall to -0.29 V at wake, and the outputs ended 45 mV off (dbg wake bench at tt, same working tree).
+- Cause: in power-down the follower's gate is pulled to vss, and 2 pF behind the 10 uA reference took 140 ns to recover, the time in which the gates' pull-down drags the input plates through the coupling capacitors.
+- Fix: the capacitor was removed.
+
+## Replica too weak to finish the gates in the window
+- Failed: with the window at 1.2 us the gates still ended 5 mV under their level at tt, 39 mV at the outputs (dbg wake bench, same working tree).
+- Cause: at 10 uA the replica's gm of about 0.27 mS charges the gates, their Miller capacitance and the coupling capacitors with about 220 ns, so the last millivolts were not reached.
+- Fix: the replica runs at 40 uA (four fingers, 1:13), which settles the gates to 0.1 mV at tt for 72 uW more.
+
+## Large time steps hiding the wake window
+- Failed: the first wake debug run showed the window's nodes changing only every 0.9 us.
+- Cause: `tran 20n 200u` without a maximum step lets ngspice take steps of (tstop - tstart)/50 once the LO is idle, which jumps over a 1 us window.
+- Fix: the startup and wake decks give 20 ns as the maximum step.
