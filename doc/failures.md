@@ -343,3 +343,13 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the first wake debug run showed the window's nodes changing only every 0.9 us.
 - Cause: `tran 20n 200u` without a maximum step lets ngspice take steps of (tstop - tstart)/50 once the LO is idle, which jumps over a 1 us window.
 - Fix: the startup and wake decks give 20 ns as the maximum step.
+
+## Switches near threshold at ss_cold
+- Failed: at ss_cold the startup bench read 107 us (outputs), and the gates stayed 20 mV above the replica through the whole window (startup and its debug copy, working tree after commit 2d34439).
+- Cause: at 1.08 V and -20 C the replica sits near 0.56 V, which leaves both halves of a 4 um transmission gate within tens of millivolts of threshold; the bias cell's pass switch between the reference diode and the nMOS gate line had the same problem and settled that line with about 1 us.
+- Fix: the gate switches are 16 um per half, and the pass switch was removed; in power-down the gate line is pulled to vss directly, and the reference current flows there.
+
+## Precharge phase too long at the low supply
+- Failed: with one delay node for both phases, the pull-down phase ended at 0.8 us at ss_cold and left 0.3 us for the gates to settle (wake debug bench at ss_cold).
+- Cause: the NOR's and the hold inverter's trip points move differently with supply and temperature, so their ratio set the split.
+- Fix: each phase has its own RC from en (300 kohm with 1 pF and with 4 pF) and a gate of balanced trip, so the split follows the capacitor ratio.
