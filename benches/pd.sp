@@ -28,7 +28,7 @@ Rlo_n elo_n lo_in_n 50
 
 .control
 save vdd#branch xrx.i_p xrx.i_n xrx.q_p xrx.q_n
-tran 2p $&t_c
+tran 10p $&t_c
 
 * Mean current over two windows of 32 LO periods after 80 ns of LO
 meas tran i_early avg vdd#branch from=$&t_a to=$&t_b

@@ -45,7 +45,7 @@ T {matched to Rb_p} 820 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cin_p model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l35 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1400 30 0 0 {name=l36 sig_type=std_logic lab=g_p}
-T {9 pF: about 1.3 dB loss against the 1.5 pF gate; Rb Cin of 14 us is the bias corner, which the startup bench checks} 1420 -10 0 0 0.2 0.2 {}
+T {9 pF: about 1.3 dB loss against the 1.5 pF gate; Rb Cin of 14 us is the bias corner, and the wake window precharges both plates so that start-up does not wait for it} 1420 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=Cin_n model=cap_cmim w=54.8u l=54.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l39 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1400 230 0 0 {name=l40 sig_type=std_logic lab=g_n}
@@ -219,8 +219,8 @@ T {matched to Mbsp} 840 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=Cd model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 0 {name=l_cd_a sig_type=std_logic lab=d}
 C {lab_pin.sym} 1400 1230 0 0 {name=l_cd_b sig_type=std_logic lab=vss}
-T {4 pF: with Rd, d passes the NOR's trip (precharge ends) near 0.35 us and the hold inverter's (switches open) near 1 us} 1420 1190 0 0 0.2 0.2 {}
-T {Wake: while d is below the NOR's trip, Msk pulls the gate plates below their level while vb's follower pulls the input plates up to vb; then the replica pulls the gates up; until d passes the hold inverter's trip, both plates stay on their bias nodes, so each coupling capacitor leaves the window holding exactly its bias voltage} 0 1000 0 0 0.25 0.25 {}
+T {4 pF: with Rd, d passes the hold inverter's trip near 1 us at tt, when the switches open} 1420 1190 0 0 0.2 0.2 {}
+T {Wake: while a is high (about 0.2 us after en), Msk and Msv pull both plates below their levels; then the replica and vb's follower pull them up, and until d passes the hold inverter's trip (about 1.2 us) both plates stay on their bias nodes, so each coupling capacitor leaves the window holding exactly its bias voltage} 0 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=Rd w=0.5u l=576u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l_rd_a sig_type=std_logic lab=en}
 C {lab_pin.sym} 1400 1430 0 0 {name=l_rd_b sig_type=std_logic lab=d}

@@ -68,13 +68,25 @@ The stretch rows for S11 (-10 dB) and the noise figure (5 dB) are missed at ff_c
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | 10 uA bias reference into the chip |
+| iref | input | 10 uA bias reference into the chip, left on in power-down |
+| en | input | enable, CMOS level: vdd receives, vss powers down |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC blocked on chip, through the gate inductors and bond wires |
 | lo_in_p, lo_in_n | input | LO1, 1.6 GHz, 0.6 V peak to peak per side open circuit from 50 ohm, AC-coupled |
 | out_ip, out_in | output | I baseband, differential, for 10 kohm and 1 pF per side |
 | out_qp, out_qn | output | Q baseband, differential, for 10 kohm and 1 pF per side |
 
 The gate inductors (15 nH, Q 20 with the bond wire), the source coils (5.45 nH, Q 8), the trap coils (40 nH, Q 8) and the centre-tapped IF coil (5.25 nH per half, Q 8) lie outside the drawn core (spice/ferit_rx.spice).
+
+## Modes
+
+| en | mode | what is on |
+|---|---|---|
+| vdd | receive | every block |
+| vss | power-down | nothing but leakage; the 10 uA reference flows through its diode, or the switch beside it, to vss |
+
+Each block makes its own complement of en. In power-down every mirror gate is pulled to its off rail and every static path is opened, so the receiver draws only leakage, with the LO running or idle. The divider then holds every LO2 output low, so every IF switch is off, and the baseband outputs rest at vss through their loads.
+
+After en rises, each baseband amplifier holds both plates of its two coupling capacitors on their bias nodes for about 1.2 us: first pull-downs of about 100 uA bring both plates below their levels, then the replica and vb's follower bring them up, so each finishes from below, where its driver is strong. When the window closes each capacitor holds its bias voltage, so the outputs do not wait for the 23 us loop of the bias resistors. The same window runs when the supply comes up with en high. The startup and wake rows measure the last time that the supply current lies outside 5% or a baseband output outside 10 mV of its settled value, which is the mean of the last 10 us of a 200 us run with the LO idle.
 
 ## Operating conditions
 
