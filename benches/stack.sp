@@ -18,10 +18,10 @@ Vlo elo 0 {vdd-0.24}
 Rlo_p elo lo_p 50
 Rlo_n elo lo_n 50
 
-* Stack with its gate, source, trap and IF coils
+* Stack, enabled, with its gate, source, trap and IF coils
 xlg_p rf_p g_p coil l={lg_gate} q={q_gate} f={f_band}
 xlg_n rf_n g_n coil l={lg_gate} q={q_gate} f={f_band}
-xlm vdd 0 ib g_p g_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
+xlm vdd 0 vdd ib g_p g_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
 xls_p s_p t_p coil l={ls_source} q={q_source} f={f_band}
 xls_n s_n t_n coil l={ls_source} q={q_source} f={f_band}
 xlt_p t_p 0 coil l={lt_trap} q={q_trap} f={f_image}

@@ -6,7 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=ib}
+C {devices/iopin.sym} -400 -520 0 0 {name=p14 lab=en}
+C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=ib}
 C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=rf_p}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=rf_n}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=s_p}
@@ -17,11 +18,11 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=lo_p}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=lo_n}
 C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=if_p}
 C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=if_n}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=29.2u l=29.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=27.2u l=27.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=rf_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=g_p}
-T {DC block 1.28 pF, in series with Lg it tunes out the 55 fF of gate wiring that the drawn stack adds to Cgs} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=29.2u l=29.2u m=1 spiceprefix=X}
+T {DC block 1.11 pF, in series with Lg it tunes out the gate wiring and centres the match between the slow and fast corners} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=27.2u l=27.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l3 sig_type=std_logic lab=rf_n}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l4 sig_type=std_logic lab=g_n}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -77,17 +78,17 @@ C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R9 w=0.5u l=1.67u model=rppd body=vss s
 C {devices/lab_pin.sym} 400 670 0 1 {name=l33 sig_type=std_logic lab=t_c}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {Ct common point, 1 kohm opens the trap in common mode only} 340 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C10 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C10 model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l35 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l36 sig_type=std_logic lab=x_n}
-T {cross-coupled 0.1 pF, cancels part of Cgd and lifts Re Zin from 1 to 2 GHz} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C11 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+T {cross-coupled 0.14 pF, cancels most of Cgd, which lifts the gain and the core's Re Zin near 2 GHz} -60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C11 model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 970 0 1 {name=l37 sig_type=std_logic lab=g_n}
 C {devices/lab_pin.sym} 200 1030 0 1 {name=l38 sig_type=std_logic lab=x_p}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R8 w=0.5u l=9.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=R8 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 970 0 1 {name=l39 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 400 1030 0 1 {name=l40 sig_type=std_logic lab=g_n}
-T {differential damping, 2.5 kohm per side, holds Re Zin positive below the band} 340 1050 0 0 0.2 0.2 {}
+T {differential damping, 4.2 kohm; with the neutralisation it holds the core's Re Zin inside the gate coils above +5 ohm} 340 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=40.24u pd=27.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l41 sig_type=std_logic lab=if_p}
@@ -128,7 +129,7 @@ C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R5 w=0.5u l=19u model=rppd body=vss s
 C {devices/lab_pin.sym} 1500 -430 0 1 {name=l63 sig_type=std_logic lab=vq}
 C {devices/lab_pin.sym} 1500 -370 0 1 {name=l64 sig_type=std_logic lab=lo_gn}
 C {sg13g2_pr/rppd.sym} 1300 -150 0 0 {name=R6 w=0.5u l=11.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 -180 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 -180 0 1 {name=l65 sig_type=std_logic lab=vq_top}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=l66 sig_type=std_logic lab=vq}
 T {quad bias at 0.9 vdd, 20 uA, keeps the LNA drain near 0.3 V at 1.08 V} 1240 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=R7 w=0.5u l=104.8u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -144,3 +145,37 @@ T {IF tank 2.3 pF with the IF coil and 0.2 pF of mixer and wire load per side, 8
 C {sg13g2_pr/cap_cmim.sym} 1100 -700 0 0 {name=C12 model=cap_cmim w=27.635u l=27.635u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -730 0 1 {name=l73 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 1100 -670 0 1 {name=l74 sig_type=std_logic lab=if_p}
+C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=C13 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 970 0 1 {name=l75 sig_type=std_logic lab=t_p}
+C {devices/lab_pin.sym} 600 1030 0 1 {name=l76 sig_type=std_logic lab=s_p}
+T {0.05 pF across the source coil raises its reactance at the band by about 7%, which restores the real part of the match that the neutralisation takes} 540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C14 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l77 sig_type=std_logic lab=t_n}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l78 sig_type=std_logic lab=s_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M10 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l80 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l81 sig_type=std_logic lab=vq_top}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {opens the quad's gate divider in power-down; 6 um drops 7 mV of its 20 uA at tt} 1240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l83 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l84 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {pulls ib and through R1 and R2 both LNA gates to vss in power-down; it leaks under 1 nA of the 20 uA when on} 740 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l88 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l89 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l90 sig_type=std_logic lab=vdd}
+T {en inverter, 1 um devices; it drives two switch gates} 940 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l91 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l92 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1020 280 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l94 sig_type=std_logic lab=vss}

@@ -83,7 +83,7 @@ set resistor {w 0.5 guard 0 bar 0}
 
 # Align the DC blocks with the tops of the trap capacitors, and put the
 # replica resistor below them
-set dc_block 29.2
+set dc_block 27.2
 set dc_cell [expr {$dc_block + 1.2}]
 set dc_y [expr {50.9 - $dc_cell}]
 set rsil_y [expr {$dc_y - 4.0}]
@@ -111,14 +111,21 @@ set devices [list \
     R5 rppd 35.0 $top_y 0 [concat $resistor l 19] \
     R6 rppd 58.0 [expr {$top_y + 31.0}] 1 [concat $resistor l 11.4] \
     R7 rppd -52.83 [expr {$top_y + 33.0}] 1 [concat $resistor l 104.8] \
+    C13 cap_cmim -13.5 51.9 0 {w 5.7 l 5.7} \
+    C14 cap_cmim 6.6 51.9 0 {w 5.7 l 5.7} \
+    M9 sg13_lv_nmos -70.4 113.0 0 {w 1 l 0.13 nf 1 guard 0 topc 1 botc 0} \
+    M10 sg13_lv_pmos 54.5 110.1 0 {w 6 l 0.13 nf 1 guard 1 topc 1 botc 1} \
+    M11 sg13_lv_pmos 50.0 110.0 0 {w 1 l 0.13 nf 1 guard 1 topc 1 botc 1} \
+    M12 sg13_lv_nmos 50.82 113.6 0 {w 1 l 0.13 nf 1 guard 0 topc 0 botc 1} \
 ]
 
 # List the input damping with the nets that each end or plate reaches. It is
-# drawn from this table alone, so a new value or rail needs no other change.
+# drawn from this table alone, as long as the gate rails reach the
+# capacitors' top plates.
 set damping [list \
-    R8 rppd -5.155 60.5 1 [concat $resistor l 9.45] {g_p g_n} \
-    C10 cap_cmim -59.5 [expr {$lna_y - 0.5}] 0 {w 8.16 l 8.16} {g_p x_n} \
-    C11 cap_cmim 50.14 [expr {$lna_y - 0.5}] 0 {w 8.16 l 8.16} {g_n x_p} \
+    R8 rppd -4.43 60.5 1 [concat $resistor l 8] {g_p g_n} \
+    C10 cap_cmim -60.84 [expr {$lna_y - 0.5}] 0 {w 9.5 l 9.5} {g_p x_n} \
+    C11 cap_cmim 50.14 [expr {$lna_y - 0.5}] 0 {w 9.5 l 9.5} {g_n x_p} \
 ]
 
 # Place the LNA pair, the switch quad and the rest
@@ -143,8 +150,8 @@ puts "layout: placed $count devices"
 # nearest the LNA, apart from each other and from the sources, because the
 # input match is most sensitive to capacitance on the gates.
 set rails [dict create \
-    g_p [list m4 [expr {$lna_y - 1.6}] 0.25 55.1] \
-    g_n [list m4 [expr {$lna_y - 3.3}] 0.25 55.1] \
+    g_p [list m4 [expr {$lna_y - 1.6}] 0.25 56.2] \
+    g_n [list m4 [expr {$lna_y - 3.3}] 0.25 56.2] \
     s_p [list m4 [expr {$lna_y - 5.55}] 0.75 47.5] \
     s_n [list m4 [expr {$lna_y - 7.8}] 0.75 47.5] \
     x_p [list m3 [expr {$lna_y + 4.3}] 0.5 50.5] \
@@ -380,10 +387,72 @@ via_stack -11.2 [rail if_p] 4 6
 paint_box m6 10.38 [expr {[rail if_n] - 0.82}] 12.02 [expr {$top_y + 1.0}]
 via_stack 11.2 [rail if_n] 4 6
 
+# Tie the source coil capacitors between the trap capacitors' top plates and
+# the source rails
+foreach {x top source} {-10.05 -1 s_p 10.05 1 s_n} {
+    paint_box m6 [expr {$x - 0.82}] 49.9 [expr {$x + 0.82}] 53.0
+    set strap [expr {$x + $top * 2.5}]
+    paint_box m5 [expr {$strap - 0.5}] 58.0 [expr {$strap + 0.5}] [expr {[rail $source] + 0.4}]
+    foreach offset {-0.25 0.25} {
+        draw_via via4 [expr {$strap + $offset}] [rail $source]
+    }
+}
+
+# Build the enable inverter and join the gates of both inputs
+paint_box m2 51.125 112.27 51.325 113.75
+draw_via via2 50.97 111.55
+draw_via via2 50.97 114.47
+paint_box m3 50.87 111.55 51.07 121.9
+draw_via via2 50.97 121.9
+
+# Extend the pMOS lower gate pads to the minimum metal2 area
+paint_box m2 51.125 110.2 51.325 110.975
+paint_box m2 55.625 110.3 55.825 111.075
+
+# Take the inverter's and the pMOS switches' sources and wells to vdd
+paint_box m1 51.61 111.4 51.91 111.7
+paint_box m1 56.11 113.9 56.41 114.4
+paint_box m1 52.0 110.85 54.95 111.25
+
+# Tie the inverter's nMOS source and a substrate tap to the vss line above
+paint_box m2 51.48 114.37 53.6 114.57
+paint_box psd 53.42 113.7 53.78 115.2
+paint_box psc 53.52 113.8 53.68 115.1
+paint_box m1 53.45 113.75 53.75 115.15
+via_stack 53.6 114.47 1 3
+paint_box m3 53.5 114.47 53.7 124.2
+via_stack 53.6 124.2 3 5
+
+# Run en_b across the top to the quad divider switch and the ib pull-down
+paint_box m2 -70.095 121.75 55.825 122.05
+paint_box m2 55.625 117.37 55.825 122.05
+paint_box m2 -70.095 114.3 -69.895 122.05
+
+# Feed R6 from the divider switch
+draw_via via2 55.47 116.5
+paint_box m3 55.37 116.5 55.57 121.05
+paint_box m3 55.37 120.85 58.29 121.05
+draw_via via2 58.19 120.95 0.4
+
+# Pull ib down from the top plate of its decoupling capacitor, and take the
+# pull-down's source to the vss line above it
+paint_box m6 -71.07 109.5 -69.43 112.72
+via_stack -70.25 111.9 2 6
+paint_box m2 -70.35 111.9 -70.15 113.6
+draw_via via2 -69.745 113.6
+paint_box m3 -69.845 112.9 -69.645 122.95
+paint_box m3 -69.845 112.9 -68.7 113.1
+paint_box psd -69.08 112.3 -68.72 113.8
+paint_box psc -68.98 112.4 -68.82 113.7
+paint_box m1 -69.05 112.35 -68.75 113.75
+via_stack -68.9 113.0 1 3
+via_stack -69.745 122.95 3 5
+
 # Label the ports in the schematic's order
 foreach {name layer x y} [list \
-    vdd m2 58.19 [expr {$top_y + 31.25}] \
+    vdd m1 53.5 111.05 \
     vss m1 -20.0 [expr {$lna_y - 0.92}] \
+    en m2 51.225 113.0 \
     ib m2 -0.6 57.75 \
     rf_p m6 [expr {-32.1 - $dc_cell / 2}] [expr {$dc_y + $dc_cell / 2}] \
     rf_n m6 [expr {32.1 + $dc_cell / 2}] [expr {$dc_y + $dc_cell / 2}] \

@@ -35,7 +35,7 @@ Rlo_n elo_n lo_in_n 50
 * port as lo_buffer's other load, its IF on a coil of its own.
 xlob vdd_lo 0 vdd_lo ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
 xdiv vdd_div 0 vdd_div ib_div lo_p lo_n i_p i_n q_p q_n div2
-xlm vdd_lm 0 ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n stack_p stack_n lna_mixer
+xlm vdd_lm 0 vdd_lm ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n stack_p stack_n lna_mixer
 Rport_p g_p 0 50
 Rport_n g_n 0 50
 xls_p s_p t_p coil l={ls_source} q={q_source} f={f_band}

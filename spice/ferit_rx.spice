@@ -15,7 +15,7 @@ xlg_p rf_p g_p coil l={lg_gate} q={q_gate} f={f_band}
 xlg_n rf_n g_n coil l={lg_gate} q={q_gate} f={f_band}
 
 * LNA-mixer stack with its source legs and IF coil
-xlm vdd vss ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
+xlm vdd vss en ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
 xls_p s_p t_p coil l={ls_source} q={q_source} f={f_band}
 xls_n s_n t_n coil l={ls_source} q={q_source} f={f_band}
 xlt_p t_p vss coil l={lt_trap} q={q_trap} f={f_image}

@@ -6,7 +6,7 @@
 .subckt lna_mixer_env vdd tap rf_pin_p rf_pin_n lo_p lo_n if_p if_n ib s_p s_n t_p t_n sense_p sense_n
 xlgp rf_pin_p rf_p coil l={lg} q=20 f=2.4e9
 xlgn rf_pin_n rf_n coil l={lg} q=20 f=2.4e9
-xdut vdd 0 ib rf_p rf_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
+xdut vdd 0 vdd ib rf_p rf_n s_p s_n t_p t_n lo_p lo_n if_p if_n lna_mixer
 xlsp s_p sense_p coil l={ls} q=8 f=2.4e9
 xlsn s_n sense_n coil l={ls} q=8 f=2.4e9
 xltp t_p 0 coil l={lt} q=8 f=0.8e9
