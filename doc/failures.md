@@ -353,3 +353,28 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: with one delay node for both phases, the pull-down phase ended at 0.8 us at ss_cold and left 0.3 us for the gates to settle (wake debug bench at ss_cold).
 - Cause: the NOR's and the hold inverter's trip points move differently with supply and temperature, so their ratio set the split.
 - Fix: each phase has its own RC from en (300 kohm with 1 pF and with 4 pF) and a gate of balanced trip, so the split follows the capacitor ratio.
+
+## Stability hidden behind the gate coil
+- Failed: measured inside the gate coils, the core's input resistance read -4.38 ohm at 1.93 GHz at ff_cold and -2.27 ohm at tt (stab at the gate nodes, stack extracted, cells of commit 97ab391), while the pin read +6.3 ohm.
+- Cause: the trap makes the source degeneration capacitive between its resonance and the band, and the gate coil's 11.3 ohm covered the negative part.
+- Fix: neutralising capacitors at 0.14 pF (from 0.10), 0.05 pF across each source coil, gate damping at 4.2 kohm and DC blocks at 1.11 pF, which give +5.67 ohm worst (ff_cold) with nf at ss_hot 0.05 dB lower.
+
+## Trap resistance and heavier damping for stability
+- Failed: about 4 ohm of rsil in series with each Ct reached only -1.6 ohm at ff_cold and took nf at ss_hot to 6.28 dB; gate damping at 4 kohm alone gave -1.5 ohm and 6.14 dB, at 3.5 kohm 6.33 dB (nf and stab by hand on stack variants).
+- Cause: both add loss where the input's noise is set, and neither removes the capacitive degeneration.
+- Fix: not kept; the neutralisation and source-coil capacitors above.
+
+## Neutralisation alone, and a large capacitor across Ls
+- Failed: 0.15 pF neutralisation took S11 to -6.4 dB at ss_cold, and 0.2 to 0.3 pF across each source coil cut the IF gain by 5 dB and took nf at ss_hot to 9.1 dB (stack variants by hand).
+- Cause: the neutralisation removes in-band real part of the input, and a large capacitor across Ls resonates it too close to the band.
+- Fix: 0.14 pF neutralisation with 0.05 pF across Ls, which raises the coil's in-band reactance by about 7% and restores the match.
+
+## Ideal resistors outside the noise bench's front end
+- Failed: a variant with an ideal 4 kohm gate damping read nf 5.78 dB at ss_hot, too low.
+- Cause: the nf bench's front-end group picks kit devices of lna_mixer by their nets, so an ideal resistor fell outside every term.
+- Fix: variants are built with rppd instances.
+
+## Layout slips of the power-down devices
+- Failed: DRC found pSD.i, M2.b and LU.b errors, and LVS open gates, on the first layouts with the power-down devices (signoff run of signoff/lna_mixer.toml on private copies).
+- Cause: a pMOS drawn without its lower gate contact, the device's centre shifting with the dropped contact so that routes missed their pads, and new nMOS devices more than 20 um from a substrate tie.
+- Fix: the contact restored with its pad extended, routes placed from the contact positions, and a tap beside each new device.
