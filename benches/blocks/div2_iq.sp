@@ -4,6 +4,7 @@ Vdd vdd 0 {vdd}
 Vlo vdd vlo 0
 Vdiv vdd vdiv 0
 Iib vlo ib 20u
+Iib_div vdd ib_div 20u
 
 * LO1 1.6 GHz square wave from 0 V, 40 ps 10-90 edges, 50 ohm per side
 Vsp sp 0 pwl(0 0 25p 0.3 287.5p 0.3 337.5p -0.3 600p -0.3 650p 0.3) r=25p
@@ -15,7 +16,7 @@ Rsn sn lo_in_n 50
 xbuf vlo 0 vlo ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xdiv vdiv 0 vdiv ib_div_xdiv lo_p lo_n i_p i_n q_p q_n div2
+xdiv vdiv 0 vdiv ib_div lo_p lo_n i_p i_n q_p q_n div2
 xlip i_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xlin i_n 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xlqp q_p 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1

@@ -5,6 +5,7 @@ Vss vss 0 0
 Vlo vdd vlo 0
 Vdiv vdd vdiv 0
 Iib vlo ib 20u
+Iib_div vdd ib_div 20u
 
 * LO1 1.6 GHz square wave from 0 V, 40 ps 10-90 edges, 50 ohm per side
 Vsp sp 0 pwl(0 0 25p 0.3 287.5p 0.3 337.5p -0.3 600p -0.3 650p 0.3) r=25p
@@ -16,7 +17,7 @@ Rsn sn lo_in_n 50
 xbuf vlo vss vlo ib lo_in_p lo_in_n lo_p lo_n lo_buffer
 xqp lo_p vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xqn lo_n vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xdiv vdiv vss vdiv ib_div_xdiv lo_p lo_n i_p i_n q_p q_n div2
+xdiv vdiv vss vdiv ib_div lo_p lo_n i_p i_n q_p q_n div2
 Vsip i_p mi_p 0
 Vsin i_n mi_n 0
 Vsqp q_p mq_p 0
@@ -38,7 +39,7 @@ Cvb vb vss 2p
 .options method=gear reltol=1e-4
 .control
 save i_p i_n q_p q_n i(Vdiv) i(Vlo) i(Vsip) i(Vsin) i(Vsqp) i(Vsqn)
-save i(v.xdiv.vs_bias) i(v.xdiv.vs_conv) i(v.xdiv.vs_keeper)
+save i(v.xdiv.vs_enable) i(v.xdiv.vs_bias) i(v.xdiv.vs_conv) i(v.xdiv.vs_keeper)
 save i(v.xdiv.vs_clk1) i(v.xdiv.vs_clk2) i(v.xdiv.vs_clkx)
 save i(v.xdiv.vs_latch) i(v.xdiv.vs_dummy)
 save i(v.xdiv.vs_out1) i(v.xdiv.vs_out2) i(v.xdiv.vs_outx)
@@ -51,6 +52,8 @@ let win = (t ge 10n) & (t lt 20n)
 let nwin = mean(win)
 let div2_ua = mean(i(Vdiv) * win) / nwin * 1e6
 echo "div2_ua = $&div2_ua"
+let enable_ua = mean(i(v.xdiv.vs_enable) * win) / nwin * 1e6
+echo "enable_ua = $&enable_ua"
 let bias_ua = mean(i(v.xdiv.vs_bias) * win) / nwin * 1e6
 echo "bias_ua = $&bias_ua"
 let conv_ua = mean(i(v.xdiv.vs_conv) * win) / nwin * 1e6

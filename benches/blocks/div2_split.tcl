@@ -2,15 +2,16 @@
 # Split the div2 supply by device group
 
 set groups {
-    bias     {^X(R1|M1|R2|M2|R5)$}
-    conv     {^XM([4-9]|1[0-3])$}
+    enable   {^XME[np]$}
+    bias     {^X(M1|M2|M3|M18|M19|M24|R2|R5)$}
+    conv     {^XM([4-9]|1[0-3]|2[0-3])$}
     keeper   {^XM1[4-7]$}
     clk1     {^XM[AB]1[np]$}
     clk2     {^XM[AB]2[np]$}
     clkx     {^XMC[12][np]$}
     latch    {^XM[IJKSTU]}
     dummy    {^XM[VW]}
-    out1     {^XM[PNQR]1[np]$}
+    out1     {^XM[PNQR]1[npef]$}
     out2     {^XM[PNQR]2[np]$}
     outx     {^XMX}
 }
