@@ -378,3 +378,23 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: DRC found pSD.i, M2.b and LU.b errors, and LVS open gates, on the first layouts with the power-down devices (signoff run of signoff/lna_mixer.toml on private copies).
 - Cause: a pMOS drawn without its lower gate contact, the device's centre shifting with the dropped contact so that routes missed their pads, and new nMOS devices more than 20 um from a substrate tie.
 - Fix: the contact restored with its pad extended, routes placed from the contact positions, and a tap beside each new device.
+
+## Divider at 1.78 mW with slow converter edges
+- Failed: a first divider cut with 1:8 tails, devices at half area and NAND gates in the output stage for power-down drew 1.78 mW at tt, but its LO-to-clock delay grew from 221 to 332 ps at ss_hot and a 10-sample block mismatch run spread the phase to 1.35 degrees sd against 0.85 for the landed divider (div2 block benches, working tree after commit db77127).
+- Cause: slow converter output edges and the series stacks of the NAND outputs.
+- Fix: one shared enable footer under the output drivers' first stages instead of the NAND stacks, and lighter loads on the converter outputs.
+
+## Divider at 1.48 and 1.74 mW failing the I/Q rows
+- Failed: a 1.48 mW divider read 1.43 degrees rms and 3.22 degrees worst over 20 samples at ss_hot, with three samples over 0.5 dB of gain error (iq in the receiver); a 1.74 mW variant read 1.47 degrees rms over 10 samples and 1.18 degrees with no mismatch at all, against 0.06 degrees for the landed divider.
+- Cause: the weak cross-coupled clock pair let the slow mirror edge of each converter amplifier set one clock edge, which skews the clock's duty cycle.
+- Fix: the clock pair at 4 um and 8 um (0.12 degrees with no mismatch) and 1:12 tails, which brought the divider to 2.64 mW at tt. The 1.5 mW share is not reached; a converter whose two clock edges both come from fast edges would remove most of the 0.64 mA of crossbar current in the clock pair and first clock stage.
+
+## Dummy latches held off
+- Failed: with the dummy latches' clock devices held off, the phase error fell to 0 but the I/Q gain error at ss_hot rose to 0.22 dB without mismatch.
+- Cause: the dummies load ck and ckb as the real latches do, and without their switching the two clock phases saw different loads.
+- Fix: the dummies stay clocked.
+
+## Divider power-down through a floating common mode
+- Failed: with only the top of its common-mode divider opened, the divider drew 0.19 uA in power-down at tt with the LO running; with the switch at the bottom it drew 68 uA (div2_pd).
+- Cause: the floating input common mode let the LO turn the converter pair on through its floating tail, and with vcm at vdd the held mirror gate fought the keeper.
+- Fix: the top switch opened and vcm held at vss, 0.065 uA at tt in that cut, and a footer under every tail for fast and hot.
