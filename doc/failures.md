@@ -398,3 +398,23 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: with only the top of its common-mode divider opened, the divider drew 0.19 uA in power-down at tt with the LO running; with the switch at the bottom it drew 68 uA (div2_pd).
 - Cause: the floating input common mode let the LO turn the converter pair on through its floating tail, and with vcm at vdd the held mirror gate fought the keeper.
 - Fix: the top switch opened and vcm held at vss, 0.065 uA at tt in that cut, and a footer under every tail for fast and hot.
+
+## LO buffer tail starved at 1.08 V
+- Failed: the first sizing of the lower-power LO buffer (16 um pair, gates at 0.69 vdd) drew 1.51 mA at ss_hot against 1.92 mA at tt, for 0.49 V per side (lo_buffer_tran, working tree after commit db77127).
+- Cause: the pair sits near triode with its drain at vdd minus the swing, so the tail node falls to about 0.17 V, where the 0.5 um tail mirror gives 13% less current.
+- Fix: gates at 0.80 vdd, a 20 um pair and a 4 um diode, 0.57 to 0.63 V per side over the four corners.
+
+## LO buffer bench read before its loads settled
+- Failed: lo_buffer_tran read its levels from 5 ns, while its loads' coupling settles in about 40 ns, so 14 mV of swing and 23 uA of supply were still moving; its divider's reference input was left open.
+- Cause: a fixed read time, and a divider that now needs its 20 uA from the bias cell.
+- Fix: the LO starts from its 0 V mean, the levels are read over 40 to 50 ns against 30 to 40 ns with the drift printed, and the real bias cell feeds every ib.
+
+## LO buffer leaking through its tail in power-down
+- Failed: 2.48 uA at ff_cold and 85 C in power-down with the LO running (93 nA with the LO idle); 4 um gate switches reached 1.73 uA (lo_buffer_pd).
+- Cause: the LO's 0.3 V pulses on the gates charge the tail to about 37 mV through the pair, and the 380 um tail leaks at that drain voltage.
+- Fix: 16 um switches hold the gates at vss, which leaves 0.1 V spikes and 0.196 uA.
+
+## LO buffer loads and the noise figure
+- Failed: 297 ohm loads raised nf at ss_hot by 0.105 to 0.16 dB, over the 0.1 dB allowance (nf on the working trees of 17:22 and 18:45).
+- Cause: the quad's IF gain follows the LO swing at ss_hot (267 ohm 6.27 dB, 297 ohm 6.05 dB, 326 ohm 5.92 dB).
+- Fix: 326 ohm loads, 2.33 mW at tt.
