@@ -113,6 +113,30 @@ proc power_table {figures total} {
     return $text
 }
 
+# Power-down current at each corner and temperature of the pd rows
+proc pd_table {figures} {
+    set text "| corner | temperature | current (uA) |\n|---|---|---|\n"
+    set found 0
+    foreach name {pd_tt pd} {
+        if {![dict exists $figures $name]} {
+            continue
+        }
+        foreach entry [dict get $figures $name] {
+            lassign $entry where value
+            if {[regexp {^(\S+) temp=(\S+)$} $where -> corner temperature]} {
+                append text [format "| %s | %s C | %.3g |\n" $corner $temperature $value]
+            } else {
+                append text [format "| %s | the corner's own | %.3g |\n" $where $value]
+            }
+            incr found
+        }
+    }
+    if {$found == 0} {
+        error "datasheet: the run holds no power-down figure"
+    }
+    return $text
+}
+
 # Model figures at each corner of its benches
 proc model_table {folder} {
     set text "| corner | IIP3 (dBm) | stack alone (dBm) | IF mixer (dBm) | baseband amplifier (dBm) | model cg (dB) | receiver cg (dB) |\n|---|---|---|---|---|---|---|\n"
@@ -176,6 +200,7 @@ set text [string map [list \
     @RUN@ $run_name \
     @RESULTS@ [results_table $rows $figures] \
     @POWER@ [power_table [command_figures $folder model tt] $total] \
+    @PD@ [pd_table $figures] \
     @AREA@ $area \
     @AREA_RATIO@ [format %.2f $ratio] \
     @VERDICT_FERIT@ [verdict $folder] \

@@ -8,7 +8,10 @@ run that covers it. Rows 10 and 11 come from a second reading of the plan and
 were taken into the first cut of the receiver. Rows 12 to 15 come from a
 review of the first cut, which ran it whole and read the noise bench's
 per-device report. Row 16 comes from the model's block benches, which
-measured each stage's intercept that the plan had budgeted. The figures in the failing cases of rows 1 to 11 are hand
+measured each stage's intercept that the plan had budgeted. Rows 17 to 21
+come from a review of the landed receiver, which ran it whole and held its
+power-up for 200 us with the LO idle, and rows 22 to 26 from a reading of
+the plan for the power-down mode and the drawn receiver. The figures in the failing cases of rows 1 to 11 are hand
 estimates from the reading of the plan, not simulation results. Those of rows
 12 and 13 come from .ci/run of the landed first cut on a clean clone (its
 cells are those of commit 3b6c506, schematic), and those of row 14 from its rx bench
@@ -221,3 +224,121 @@ whose runs cover each case.
        higher; with the 1:20 divider of commit 835582c tt read -20.08 dBm.
      - ``iip3`` at ss_cold and ss_hot; the fault bb_amp_bias_ratio, caught
        by iip3; ``make linearity`` (doc/linearity.md)
+   * - 17
+     - The startup bench took the final supply current as its mean at 2.9 to
+       3.0 us, while each 9 pF baseband coupling capacitor settles with
+       about 23 us through its 1.6 Mohm and 1 Mohm bias resistors. Held
+       200 us, the outputs reached their level only after about 160 us, so
+       the printed 1474 ns was not a settling time.
+     - blocks startup (read as met)
+     - The startup bench runs 200 us with the LO idle and takes each
+       settled value as the mean of the last 10 us (row 23). On the landed
+       circuit it reads 139.7 us at tt and 148.0 us at ss_cold (commit
+       70ce3b4 with the cells of commit db77127). The coupling capacitors
+       are now precharged on every wake and power-up (row 22).
+     - ``startup`` and ``wake`` at every corner; ``tests/test_startup.tcl``
+   * - 18
+     - The model's RF and IF gains were read from a run of the whole
+       receiver, the circuit that model_cg compares the model with, so the
+       row could not fail; with the LO2 polarity fault both would read
+       about -7 dB.
+     - artefact in model_cg
+     - Open. Every parameter from a bench of its block alone belongs to the
+       work that draws the remaining blocks; until then model_cg is a
+       consistency check of the model's equations, not an independent one.
+     - nothing yet; the README lists it as open
+   * - 19
+     - The stab bench read Re Zin at the pin, outside the gate coil's
+       11.3 ohm, so its +6.3 ohm minimum left the core itself at about
+       -5 ohm near 1.9 GHz at ff_cold. A gate inductor of higher Q would
+       make the input negative.
+     - erodes stab
+     - The stab bench reads the core's own impedance at its gate nodes,
+       inside the gate coils, over every drive of the two gates. The LNA's
+       neutralising capacitors went from 0.10 to 0.14 pF, 0.05 pF sits across
+       each source coil to restore the match's real part, and the gate
+       damping went from 4.9 to 4.2 kohm. Before the change the core read
+       -4.38 ohm at 1.93 GHz at ff_cold; after it it reads +5.67 ohm at ff_cold and +7.04 to +8.35 ohm at
+       the other corners (.ci/run on a clean clone of commit 872aba4, stack extracted), with nf at ss_hot 0.05 dB
+       lower on the same netlists. A resistor in
+       series with the trap capacitors and heavier gate damping were tried
+       and cost 0.3 to 0.45 dB of noise figure at ss_hot (doc/failures.md).
+     - ``stab`` at every corner, measured at the core's gate nodes
+   * - 20
+     - The noise figure at slow transistors with best-case passives
+       (ss_passive_bcs) read 6.60 dB on the landed receiver, stack
+       extracted, against 5.88 dB at ss_hot, which leaves little room for
+       the extraction of the other blocks.
+     - erodes nf
+     - Held on the changed receiver: 6.63 dB at ss_passive_bcs (signoff
+       sim of benches/crossed_rx.toml on commit 872aba4, stack extracted,
+       the other blocks schematic), under 7 dB but 0.13 dB short of the
+       0.5 dB margin that the drawn receiver must keep; at ss_hot it reads 5.77 dB (.ci/run on a clean clone of commit 872aba4).
+     - ``signoff sim benches/crossed_rx.toml nf --corner ss_passive_bcs``
+   * - 21
+     - The divider drew 3.83 mW against a 0.5 mW share, with its tail biased
+       by a resistor from vdd, while the IF switch gates need about
+       0.19 mW.
+     - erodes the power budget
+     - The divider takes 20 uA from the bias cell (ib_div) into 1:12
+       converter tails and has lighter latches and clock drivers: 2.64 mW at
+       tt (model bench split in .ci/run on a clean clone of commit 872aba4). Four cuts
+       between 1.48 and 1.78 mW failed the I/Q rows or spread the phase past
+       its share (doc/failures.md), so the 1.5 mW share of the plan's first
+       power step is missed and listed in signoff/pending (power_budget_step),
+       with the receiver at 11.53 mW against 10.5 mW.
+     - ``power`` at tt; ``make div2-power``; ``make iq100``
+   * - 22
+     - A switch across bb_amp's gate resistor alone sets the gate in 0.2 us,
+       but the baseband node then falls below vss and recovers through the
+       if_mixer's 1 Mohm, and the 0.6 V left on the capacitor lifts the
+       gate when the switch opens; outputs would settle only after about
+       140 us. Precharging from the 10 uA mirrors leaves 0.12 V after 1 us.
+     - blocks startup and wake
+     - Each bb_amp holds both plates on their bias nodes for about 1.2 us
+       after en rises (and after power-up, since en follows the supply):
+       pull-downs of about 100 uA bring both plates below their levels for
+       0.2 us, then the replica, now at 40 uA, and a source follower on vb
+       bring them up. A DC-coupled amplifier settled in 1.1 us but lost
+       10 dB of gain, because the switches then sit near 0.6 V (doc/failures.md).
+       In .ci/run on a clean clone of commit 872aba4 start-up takes 136 to 222 ns after the supply ramp
+       and wake 467 to 739 ns after en rises, over the four corners.
+     - ``startup`` and ``wake`` at every corner
+   * - 23
+     - An exponential tail moves by less than 0.1% per microsecond while it
+       is still 0.1% times its time constant away, so a 23 us tail passes a
+       slope test with 13 mV of the outputs still to go.
+     - artefact in startup and wake
+     - The benches run 200 us with the LO idle, take the settled value as
+       the mean of the last 10 us, print a failing figure when any signal
+       moves by more than a tenth of its band there, and report the last
+       time outside 5% (current) or 10 mV (outputs).
+     - ``tests/test_startup.tcl``: a 23 us tail over 200 us reads its true
+       97 us, and one still moving in the last 10 us fails
+   * - 24
+     - At 0.2 dB rms the 0.5 dB limit is 2.5 sigma, so one of 40 samples
+       misses with about 39% odds, and the divider's phase share had been
+       budgeted as if the other blocks added nothing.
+     - erodes iq_phase and iq_gain
+     - The whole receiver is held to 0.93 degree and 0.155 dB rms over
+       200 samples, the divider taking what the IF mixers and baseband
+       amplifiers leave. @IQ100@
+     - ``iq`` in 20 samples at each slow corner in CI; ``make iq100``
+       (doc/iq_mismatch.md)
+   * - 25
+     - A 1 mW divider leaves its logic 37% of today's area, which raises its
+       own mismatch to 0.86 to 1.22 degree rms, and a self-biased inverter
+       converter draws crossbar current and rests at mid-rail.
+     - erodes the I/Q margin
+     - The divider is held to 1.5 mW with its converter's standing current
+       budgeted and its rest state kept (row 21).
+     - ``make div2-power``; ``make iq100``; ``startup`` checks the rest state
+   * - 26
+     - Once if_mixer and bb_amp are drawn, the receiver simulates their
+       extractions, and faults that patch only the schematics would no
+       longer reach it.
+     - breaks CI (once cells are drawn)
+     - Not yet reached: only lna_mixer is drawn, whose fault patches its
+       layout script, and the two circuit faults patch schematics that the
+       receiver still simulates. The drawn-receiver work must patch both.
+     - the faults of signoff/ferit.toml, as today

@@ -58,7 +58,7 @@ The model carries noise sources at its input, its IF and its outputs, sized from
 
 ## Verification
 
-Every row above is judged by `signoff run` in CI at the corners listed, on a clean clone. In the run named above, the receiver's configuration (signoff/ferit.toml) ends SIGNOFF @VERDICT_FERIT@ and the drawn stack's (signoff/lna_mixer.toml, which also judges DRC and LVS) SIGNOFF @VERDICT_STACK@. Each planted fault is a slip that a designer could make, applied to a copy by signoff, and must make its row or check fail: LO2 polarity swapped on one pair of an IF mixer (lo2_polarity), the baseband amplifier's bias replica at four fingers, which runs its mirror at a quarter of its ratio (bb_amp_bias_ratio), and one quad switch's gate on the wrong LO phase in the layout (lo_phase). In the same run:
+Every row above is judged by `signoff run` in CI at the corners listed, on a clean clone. In the run named above, the receiver's configuration (signoff/ferit.toml) ends SIGNOFF @VERDICT_FERIT@ and the drawn stack's (signoff/lna_mixer.toml, which also judges DRC and LVS) SIGNOFF @VERDICT_STACK@. Each planted fault is a slip that a designer could make, applied to a copy by signoff, and must make its row or check fail: LO2 polarity swapped on one pair of an IF mixer (lo2_polarity), the baseband amplifier's bias replica at sixteen fingers instead of four, which runs its mirror at a quarter of its ratio (bb_amp_bias_ratio), and one quad switch's gate on the wrong LO phase in the layout (lo_phase). In the same run:
 
 @FAULTS@
 The stretch rows for S11 (-10 dB) and the noise figure (5 dB) are missed at ff_cold and ss_hot.
@@ -106,7 +106,11 @@ The receiver's power row is held at tt. The split between the blocks comes from 
 
 @POWER@
 
-The divider is furthest over its share. Its two converter amplifiers draw a static current, and its clock path, latches and output drivers switch at 1.6 GHz and 800 MHz; the IF mixers' gates alone take about 4 x 43 fF x (1.2 V)^2 x 800 MHz, 0.2 mW. `make div2-power` splits its current by device group at tt (commit 872e583, schematic): converter 1.39 mA, clock drivers and their cross-coupled pair 0.67 mA, latches and dummies 0.43 mA, output drivers 0.64 mA, of which 0.16 mA charges the mixer gates, bias 0.04 mA. The converter's tail went from 1:60, where it sat in triode, to 1:30, which took the divider from 4.15 to 3.17 mA with the I/Q phase spread at 0.743 degrees rms over 200 mismatch samples (`make iq100`, doc/iq_mismatch.md). A 1:20 tail with lighter output drivers drew 2.56 mA but spread the phase to 0.857 degrees rms, and a 1:15 tail and half-width latches broke the I/Q phase at ss_cold (doc/failures.md). The baseband amplifiers carry three times the plan's current for the noise figure, and the LO buffer gives 0.6 V per side so that the quad switches fully at the low-resistor corners. The power row (16 mW at tt) holds with the excess.
+The divider is furthest over its share. It takes its 20 uA from the bias cell into 1:12 converter tails, and its clock path, latches and output drivers switch at 1.6 GHz and 800 MHz; the IF mixers' gates alone take about 4 x 43 fF x (1.2 V)^2 x 800 MHz, 0.2 mW. `make div2-power` splits its 2.2 mA at tt by device group (the divider of commit 3ae574c, schematic, in uA): converter 473, first clock stage 415, second 204, clock cross-coupled pair 221, latches 299, dummy latches 36, output drivers 449 (163 of it into the mixer gates) and 88 in their cross-coupled pairs, bias 17. The crossbar current of the first clock stage and its pair is what a faster converter would remove; cuts of the divider between 1.48 and 1.78 mW failed the I/Q rows or spread the phase past its share (doc/failures.md). The baseband amplifiers carry three times the plan's current for the noise figure, and the LO buffer keeps 0.6 V per side at tt, because the quad's IF gain at ss_hot, and with it the noise figure, follows the LO swing. The power row (16 mW at tt) holds with the excess.
+
+In power-down, with the LO running and the reference fed from its own source:
+
+@PD@
 
 ## Area
 

@@ -418,3 +418,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: 297 ohm loads raised nf at ss_hot by 0.105 to 0.16 dB, over the 0.1 dB allowance (nf on the working trees of 17:22 and 18:45).
 - Cause: the quad's IF gain follows the LO swing at ss_hot (267 ohm 6.27 dB, 297 ohm 6.05 dB, 326 ohm 5.92 dB).
 - Fix: 326 ohm loads, 2.33 mW at tt.
+
+## I/Q gain mismatch grown with the lighter divider and LO buffer
+- Failed: the 40 samples of the iq row read 0.449 dB of gain mismatch worst (ss_cold sample 4) and 2.30 degrees, against 0.21 dB and 1.79 degrees in the CI run of commit 22d6793; both rows are met (.ci/run on a clean clone of commit 872aba4).
+- Cause: not isolated. The divider's own mismatch runs (1.48 to 2.64 mW cuts) and the LO buffer's before-and-after runs both moved the spread, and they landed together.
+- Fix: none yet. The row holds with 0.05 dB to spare in these samples; the 200-sample record in doc/iq_mismatch.md gives the spread against the plan's 0.155 dB rms.
