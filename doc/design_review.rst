@@ -322,7 +322,11 @@ whose runs cover each case.
      - erodes iq_phase and iq_gain
      - The whole receiver is held to 0.93 degree and 0.155 dB rms over
        200 samples, the divider taking what the IF mixers and baseband
-       amplifiers leave. @IQ100@
+       amplifiers leave. Missed on this receiver: ``make iq100`` on commit
+       90d1d24 gives 1.068 degrees and 0.227 dB rms, 3.49 degrees and
+       0.604 dB worst, and 7 of 200 samples over a limit, after the lighter
+       divider and LO buffer (0.743 degrees rms before); listed in
+       signoff/pending (iq_budget).
      - ``iq`` in 20 samples at each slow corner in CI; ``make iq100``
        (doc/iq_mismatch.md)
    * - 25

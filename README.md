@@ -38,9 +38,9 @@ Figures from .ci/run on a clean clone of commit 872aba4 (2026-12-20). Every rece
 | pd | at most 10 uA | 2.024 uA | ff_cold temp=85 | 0.0009424 uA | met, schematic |
 | wake | at most 2000 ns | 738.9 ns | ss_cold | 466.6 ns | met, schematic |
 
-Every row is met in this run and both configurations end SIGNOFF PASS: signoff/ferit.toml with 17 of 17 rows met and both circuit faults caught, signoff/lna_mixer.toml with zero DRC errors, an LVS match, s11_stack met at every corner and the layout fault caught by LVS. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. signoff/pending holds the five blocks that are not drawn yet, the power step that the divider misses, and the model's independence from the receiver, none of them a row of the specification. The circuit fault lo2_polarity is caught by cg_tt, and bb_amp_bias_ratio (the baseband amplifier's replica at sixteen fingers, a quarter of its ratio) by iip3, which it takes to -24.23 dBm at ss_cold and -21.42 dBm at ss_hot in the same run.
+Every row is met in this run and both configurations end SIGNOFF PASS: signoff/ferit.toml with 17 of 17 rows met and both circuit faults caught, signoff/lna_mixer.toml with zero DRC errors, an LVS match, s11_stack met at every corner and the layout fault caught by LVS. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. signoff/pending holds the five blocks that are not drawn yet, the power step that the divider misses, the model's independence from the receiver and the I/Q spread over 200 samples, none of them a row of the specification. The circuit fault lo2_polarity is caught by cg_tt, and bb_amp_bias_ratio (the baseband amplifier's replica at sixteen fingers, a quarter of its ratio) by iip3, which it takes to -24.23 dBm at ss_cold and -21.42 dBm at ss_hot in the same run.
 
-The I/Q rows are met, but with less margin than before: the worst of the 40 samples is 2.30 degrees and 0.449 dB, both at ss_cold, against 1.79 degrees and 0.21 dB in the CI run of commit 22d6793. `make iq100` gives @IQ100@ (doc/iq_mismatch.md). The lighter divider and the new LO buffer changed together, and the spread was not split between them; the divider's own mismatch runs are in doc/failures.md.
+The I/Q rows are met, but with less margin than before: the worst of the 40 samples is 2.30 degrees and 0.449 dB, both at ss_cold, against 1.79 degrees and 0.21 dB in the CI run of commit 22d6793. `make iq100` gives 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit (6 at ss_cold on gain, 2 on phase), against the plan's 0.93 degree and 0.155 dB rms and the 0.743 degrees rms of the landed receiver (make iq100 on commit 90d1d24, whose netlists are those of 872aba4) (doc/iq_mismatch.md). The 20-sample rows pass at their fixed seeds, but about one sample in thirty misses, so the I/Q balance is the weakest point of this receiver and is listed in signoff/pending (iq_budget). The lighter divider and the new LO buffer changed together, and the spread was not split between them; the divider's own mismatch runs are in doc/failures.md.
 
 The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.77 dBm at ss_cold and -17.04 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.81 and -10.54 dBm, the baseband amplifiers -15.29 and -14.44 dBm, and the IF mixers' single-level bound -11.44 and -10.59 dBm. The model's conversion gain is within 0.074 dB of the receiver's at every corner. Its RF and IF gains still come from a run of the whole receiver, so that comparison checks the model's equations rather than an independent estimate (signoff/pending, model_independent).
 

@@ -422,4 +422,4 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 ## I/Q gain mismatch grown with the lighter divider and LO buffer
 - Failed: the 40 samples of the iq row read 0.449 dB of gain mismatch worst (ss_cold sample 4) and 2.30 degrees, against 0.21 dB and 1.79 degrees in the CI run of commit 22d6793; both rows are met (.ci/run on a clean clone of commit 872aba4).
 - Cause: not isolated. The divider's own mismatch runs (1.48 to 2.64 mW cuts) and the LO buffer's before-and-after runs both moved the spread, and they landed together.
-- Fix: none yet. The row holds with 0.05 dB to spare in these samples; the 200-sample record in doc/iq_mismatch.md gives the spread against the plan's 0.155 dB rms.
+- Fix: none yet. The row holds with 0.05 dB to spare in these samples, but `make iq100` on commit 90d1d24 reads 1.068 degrees and 0.227 dB rms with 7 of 200 samples over a limit (doc/iq_mismatch.md), against the plan's 0.93 degree and 0.155 dB.
