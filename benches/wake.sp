@@ -23,7 +23,8 @@ Rlo_n elo_n lo_in_n 50
 
 .include $ROOT/benches/include/receiver.spice
 
-* Large steps while the LO is idle; the LO's edges force small ones after
+* Gear, because trapezoidal integration rang on stiff nodes at the 20 ns
+* steps of the idle LO; the LO's edges force small steps after it starts
 .options method=gear reltol=1e-3
 
 .control

@@ -128,15 +128,15 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 | lo_in_p, lo_in_n | input | LO1, 1.6 GHz, 0.6 V peak to peak per side open circuit from 50 ohm, AC-coupled |
 | out_ip, out_in, out_qp, out_qn | output | I and Q baseband, differential, for 10 kohm and 1 pF per side |
 
-With en low the receiver draws only leakage, with the LO running or idle: 0.049 uA at tt, and at most 2.02 uA at ff_cold and 85 C, over every corner at -20 and 85 C, with the LO running and the reference fed from its own source (.ci/run on a clean clone of commit 872aba4). Each block makes its own complement of en with one inverter. The bias cell pulls its pMOS mirror gates to vdd and its nMOS gate line to vss, so the reference current then flows to vss through that switch. lna_mixer pulls its replica to vss and opens the quad's gate divider at the top, which takes the quad's gates to vss. lo_buffer pulls its tail mirror to vss, opens its common-mode divider and holds its input pair's gates at vss, so the running LO no longer charges its tail. div2 stops its converter, opens its tails and common-mode path, holds its clock so that no edge reaches the latches, and holds every output low, so every IF switch is off. bb_amp pulls its replica, and through its bias resistors the pair's gates, to vdd, and its outputs rest at vss through the loads.
+With en low the receiver draws only leakage, with the LO running or idle: 0.049 uA at tt, and at most 2.02 uA at ff_cold and 85 C, over every corner at -20 and 85 C, with the LO running and the reference fed from its own source (.ci/run on a clean clone of commit 872aba4, stack extracted, the other blocks schematic). Each block makes its own complement of en with one inverter. The bias cell pulls its pMOS mirror gates to vdd and its nMOS gate line to vss, so the reference current then flows to vss through that switch. lna_mixer pulls its replica to vss and opens the quad's gate divider at the top, which takes the quad's gates to vss. lo_buffer pulls its tail mirror to vss, opens its common-mode divider and holds its input pair's gates at vss, so the running LO no longer charges its tail. div2 stops its converter, opens its tails and common-mode path, holds its clock so that no edge reaches the latches, and holds every output low, so every IF switch is off. bb_amp pulls its replica, and through its bias resistors the pair's gates, to vdd, and its outputs rest at vss through the loads.
 
-After en rises, or after the supply comes up with en high, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 136 to 222 ns after a 1 us supply ramp and wake 467 to 739 ns after en rises (.ci/run on a clean clone of commit 872aba4). Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
+After en rises, or after the supply comes up with en high, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 136 to 222 ns after a 1 us supply ramp and wake 467 to 739 ns after en rises (.ci/run on a clean clone of commit 872aba4, stack extracted, the other blocks schematic). Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
 
 ### Blocks
 
-The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the core a negative input resistance there, about -4.4 ohm at 1.93 GHz at ff_cold before this design was changed; the gate coil's loss hid it at the pin. The LNA carries 0.14 pF cross-coupled gate-to-drain capacitors that cancel most of its Cgd, 0.05 pF across each source coil, which raises the coil's in-band reactance by about 7% and restores the match's real part, and 4.2 kohm across its gates. The stab bench reads the core's own input impedance at its gate nodes, inside the gate coils, over every drive of the two gates: +5.67 ohm at worst (ff_cold, 2.05 GHz), and +7.46 ohm at tt, in .ci/run on a clean clone of commit 872aba4, against -4.38 ohm at ff_cold and -2.27 ohm at tt before the change.
+The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the core a negative input resistance there, about -4.4 ohm at 1.93 GHz at ff_cold before this design was changed; the gate coil's loss hid it at the pin. The LNA carries 0.14 pF cross-coupled gate-to-drain capacitors that cancel most of its Cgd, 0.05 pF across each source coil, which raises the coil's in-band reactance by about 7% and restores the match's real part, and 4.2 kohm across its gates. The stab bench reads the core's own input impedance at its gate nodes, inside the gate coils, over every drive of the two gates: +5.67 ohm at worst (ff_cold, 2.05 GHz), and +7.46 ohm at tt, in .ci/run on a clean clone of commit 872aba4 (stack extracted), against -4.38 ohm at ff_cold and -2.27 ohm at tt before the change.
 
-The LO buffer draws 1.93 mA at tt from a 1:95 tail mirror of the bias cell's 20 uA, with 326 ohm loads and its input common mode at 0.80 vdd, so that the tail stays saturated at 1.08 V. It gives 0.57 to 0.63 V per side and a 118 to 135 ps rise into the quad and the divider over the four corners (lo_buffer_tran on the real stack, divider and bias cell, working tree after commit 3ae574c). Lower loads would save more power, but the quad's IF gain at ss_hot follows the swing, and 297 ohm cost 0.1 to 0.16 dB of noise figure there.
+The LO buffer draws 1.93 mA at tt from a 1:95 tail mirror of the bias cell's 20 uA, with 326 ohm loads and its input common mode at 0.80 vdd, so that the tail stays saturated at 1.08 V. It gives 0.57 to 0.63 V per side and a 118 to 135 ps rise into the quad and the divider over the four corners (lo_buffer_tran, schematic, on the extracted stack and the schematic divider and bias cell, working tree after commit 3ae574c). Lower loads would save more power, but the quad's IF gain at ss_hot follows the swing, and 297 ohm cost 0.1 to 0.16 dB of noise figure there.
 
 The divider takes its 20 uA from the bias cell (ib_div) into a diode that is one unit of each converter tail (1:12), so its current follows the reference and not the supply. It rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. A 4 um and 8 um cross-coupled pair makes both clock edges fast: a weaker one let each amplifier's slow mirror edge set one clock edge, which skewed the duty cycle (1.18 degrees of I/Q phase error without mismatch). Weak cross-coupled inverters make each pair of outputs cross together. The divider draws 2.64 mW at tt, against 3.83 mW before and the plan's 1.5 mW share. Four cuts between 1.48 and 1.78 mW failed the I/Q rows or spread the phase past its share (doc/failures.md), so the 1.5 mW share and the receiver's 10.5 mW step are not reached and are listed in signoff/pending.
 
