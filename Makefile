@@ -74,31 +74,34 @@ CROSSED_OUT ?= build/crossed
 crossed: netlists layout merged
 	tclsh benches/blocks/crossed.tcl $(CROSSED_OUT)
 
-# Drawn lna_mixer: its GDS, and a picture of it for the documents
+# Drawn cells: their GDS, and a picture of the stack for the documents
+DRAWN := lna_mixer
 LAYOUT := build/layout/lna_mixer.gds
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
+.PRECIOUS: build/layout/%.gds build/merged/%.spice
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
 # Check for the GDS afterwards, because Magic exits 0 when its script fails
-$(LAYOUT): layout/lna_mixer.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_mixer.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 # Extraction for the receiver benches, with the parallel fingers merged
-MERGED := build/merged/lna_mixer.spice
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
 .PHONY: merged
 
 merged: $(MERGED)
 
-$(MERGED): $(LAYOUT) build/cells/lna_mixer.spice layout/merge_fingers.tcl
+build/merged/%.spice: build/layout/%.gds build/cells/%.spice layout/merge_fingers.tcl
 	@mkdir -p $(dir $@)
-	signoff extract signoff/lna_mixer.toml lna_mixer
-	tclsh layout/merge_fingers.tcl build/extracted/lna_mixer.spice $@
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 layout-png: doc/lna_mixer_layout.png
 
@@ -163,3 +166,11 @@ datasheet:
 div2-power: netlists
 	tclsh benches/blocks/div2_split.tcl build/cells/div2.spice build/cells/div2_split.spice
 	signoff sim benches/blocks/div2_power.toml div2_power --corner tt --out build/div2_power
+
+# Impedances of the next stages that the model's RF and IF block benches
+# stand fixed loads in for (model/rf_block.sp, model/if_block.sp), outside
+# make test
+.PHONY: rf-load
+
+rf-load: netlists model merged
+	signoff sim benches/blocks/rf_load.toml rf_load if_tank --corner $(or $(CORNER),tt) --out build/rf_load

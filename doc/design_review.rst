@@ -243,10 +243,14 @@ whose runs cover each case.
        row could not fail; with the LO2 polarity fault both would read
        about -7 dB.
      - artefact in model_cg
-     - Open. Every parameter from a bench of its block alone belongs to the
-       work that draws the remaining blocks; until then model_cg is a
-       consistency check of the model's equations, not an independent one.
-     - nothing yet; the README lists it as open
+     - Every gain comes from a bench of its block alone with fixed stand-ins
+       for its next stage (model/rf_block.sp, model/if_block.sp, values from
+       benches/blocks/rf_load.sp). model_cg now reads 0.017 to 0.712 dB over
+       the corners, and with the LO2 polarity fault the model reads -19.25 dB
+       against the receiver's -12.57 dB, 6.68 dB apart (model bench at tt,
+       run by hand on the working tree of 23:40, cells of commit 872aba4).
+     - ``model`` at every corner; the LO2 polarity record in the README
+       (section Model), run outside CI
    * - 19
      - The stab bench read Re Zin at the pin, outside the gate coil's
        11.3 ohm, so its +6.3 ohm minimum left the core itself at about

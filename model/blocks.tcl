@@ -154,7 +154,7 @@ proc blocks::deembed {output_product input_product output_tone input_tone} {
 # RF section: wanted and image gains, tank shape and intercept at the IF
 proc blocks::rf_figures {folder} {
     set keys [fourier::read_keys [file join $folder rf_block.keys] \
-        {f_tank q_tank r_tank want image pair_1 pair_2 pair_3 pair_4 window tones}]
+        {f_tank q_tank r_tank want image pair_1 pair_2 pair_3 pair_4 window tones power_mw}]
     set table [fourier::read_table [file join $folder rf_block.dat]]
     set length [key $keys window]
     lassign [dict get $keys tones] f_rf f_image f_one f_two f_lo
@@ -167,13 +167,6 @@ proc blocks::rf_figures {folder} {
     if {$wanted <= 0 || $image <= 0} {
         error "blocks: the RF section has no IF output"
     }
-    lassign [dict get $keys want] start
-    set mixer_gains {}
-    foreach name {bbi_d bbq_d} {
-        lappend mixer_gains [expr {[amplitude $table $name [expr {$f_rf - $f_lo - $f_lo / 2}] $start $length \
-            $lo_products] / $wanted}]
-    }
-
     set levels {}
     foreach pair {pair_1 pair_2 pair_3 pair_4} {
         lassign [dict get $keys $pair] start amplitude
@@ -184,10 +177,10 @@ proc blocks::rf_figures {folder} {
     set figures [dict create]
     dict set figures a_rf [expr {$wanted / $available}]
     dict set figures a_image [expr {$image / $available_image}]
-    dict set figures a_if [fourier::worst_min $mixer_gains]
     dict set figures iip3_rf [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_rf [dict get $fit sign]
     dict set figures iip3_rf_dbm [dbv_to_dbm [dict get $fit iip3_db]]
+    dict set figures power_lna_mixer_mw [key $keys power_mw]
     foreach name {f_tank q_tank r_tank} {
         dict set figures $name [key $keys $name]
     }
@@ -249,12 +242,12 @@ proc blocks::if_figures {folder} {
     }
 
     set figures [dict create]
-    dict set figures a_if_resistive [fourier::worst_min $gains]
+    dict set figures a_if [fourier::worst_min $gains]
     dict set figures iip3_if [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_if [dict get $fit sign]
     dict set figures if_from_slopes [dict get $fit from_slopes]
     dict set figures fit_if $fit
-    foreach block {lna_mixer lo_buffer div2 bb_amp bias} value [dict get $keys power_mw] {
+    foreach block {lo_buffer div2 bb_amp bias} value [dict get $keys power_mw] {
         dict set figures power_${block}_mw $value
     }
     return $figures
@@ -351,4 +344,29 @@ proc blocks::write_parameters {folder figures corner} {
     set channel [open [file join $folder model_parameters.txt] w]
     puts -nonewline $channel $listing
     close $channel
+}
+
+# Series R and C whose impedance is v/i at one frequency
+#
+# v and i are phasors {amplitude phase_degrees}, i flowing into the load. A
+# load that is not capacitive there, or a missing current, is an error.
+proc blocks::series_rc {v i frequency} {
+    lassign $v v_amplitude v_phase
+    lassign $i i_amplitude i_phase
+    if {![string is double -strict $v_amplitude] || ![string is double -strict $i_amplitude]
+        || ![string is double -strict $v_phase] || ![string is double -strict $i_phase]} {
+        error "blocks: a phasor is not a pair of numbers"
+    }
+    if {$i_amplitude <= 0 || $v_amplitude <= 0} {
+        error "blocks: no current or no voltage at $frequency Hz"
+    }
+    set pi [expr {acos(-1.0)}]
+    set magnitude [expr {$v_amplitude / $i_amplitude}]
+    set angle [expr {($v_phase - $i_phase) * $pi / 180.0}]
+    set r [expr {$magnitude * cos($angle)}]
+    set x [expr {$magnitude * sin($angle)}]
+    if {$x >= 0} {
+        error "blocks: the load is not capacitive at $frequency Hz (reactance $x ohm)"
+    }
+    return [list $r [expr {-1.0 / (2.0 * $pi * $frequency * $x)}]]
 }

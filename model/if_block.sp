@@ -1,4 +1,4 @@
-* FERIT IF mixers: gain and two-tone intercept to the baseband nodes
+* FERIT IF mixers alone: gain and two-tone intercept from the tank's impedance to the baseband nodes
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/ferit_rx.spice
 
@@ -17,13 +17,14 @@
 
 * Supplies, one for each block, and the bias reference
 Vdd vdd 0 {vdd}
-Vdd_lm vdd_lm 0 {vdd}
 Vdd_lo vdd_lo 0 {vdd}
 Vdd_div vdd_div 0 {vdd}
 Vdd_bb vdd_bb 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Iref vdd_bias iref 10u
 xbias vdd_bias 0 vdd_bias iref ib_lna ib_lo ib_div ib_bbi ib_bbq vb bias
+* The stack's replica, which takes ib_lna in the receiver, as in bb_block.sp
+Rlna ib_lna 0 50k
 
 * LO1, 0.6 V peak to peak open circuit per side, 40 ps 10-90% edges
 Vlo_p elo_p 0 pulse(-0.3 0.3 0 50p 50p {0.5/f_lo-50p} {1/f_lo})
@@ -31,30 +32,39 @@ Vlo_n elo_n 0 pulse(-0.3 0.3 {0.5/f_lo} 50p 50p {0.5/f_lo-50p} {1/f_lo})
 Rlo_p elo_p lo_in_p 50
 Rlo_n elo_n lo_in_n 50
 
-* LO path as in the receiver. The stack runs with its coils and an idle
-* port as lo_buffer's other load, its IF on a coil of its own.
+* LO path as in the receiver: LO1 through lo_buffer into div2, which drives
+* the IF mixers. The stack's quad gates, lo_buffer's other load, are a fixed
+* stand-in of 90 ohm and 86 fF per side, the impedance that they showed at
+* 1.6 GHz (benches/blocks/rf_load.sp at tt, circuits of commit 872aba4;
+* 82 to 96 ohm and 85.6 to 87.2 fF over the four corners).
+.param r_quad=90 c_quad=86f
 xlob vdd_lo 0 vdd_lo ib_lo lo_in_p lo_in_n lo_p lo_n lo_buffer
 xdiv vdd_div 0 vdd_div ib_div lo_p lo_n i_p i_n q_p q_n div2
-xlm vdd_lm 0 vdd_lm ib_lna g_p g_n s_p s_n t_p t_n lo_p lo_n stack_p stack_n lna_mixer
-Rport_p g_p 0 50
-Rport_n g_n 0 50
-xls_p s_p t_p coil l={ls_source} q={q_source} f={f_band}
-xls_n s_n t_n coil l={ls_source} q={q_source} f={f_band}
-xlt_p t_p 0 coil l={lt_trap} q={q_trap} f={f_image}
-xlt_n t_n 0 coil l={lt_trap} q={q_trap} f={f_image}
-xlif stack_p stack_n vdd_lm coil_ct l={lif_half} q={q_if} f={f_if} k={kif}
+Rquad_p lo_p quad_p {r_quad}
+Cquad_p quad_p 0 {c_quad}
+Rquad_n lo_n quad_n {r_quad}
+Cquad_n quad_n 0 {c_quad}
 
-* IF source at vdd, about the IF tank's resonant impedance per side (the RF
-* section's bench reads 470 ohm differential at ss_hot)
-Venv_one env_one 0 pwl(0 {a_gain/2} {t_w2-t_guard} {a_gain/2} {t_w2-t_guard+t_ramp} 0)
-Venv_pair env_pair 0 pwl(0 0 {t_w2-t_guard} 0 {t_w2-t_guard+t_ramp} {a_1/2}
-+ {t_w3-t_guard} {a_1/2} {t_w3-t_guard+t_ramp} {a_2/2}
-+ {t_w4-t_guard} {a_2/2} {t_w4-t_guard+t_ramp} {a_3/2})
-Bif_p e_p vdd v = v(env_one)*sin(6.283185307*{f_if}*time)
-+ + v(env_pair)*(sin(6.283185307*{f_one}*time) + sin(6.283185307*{f_two}*time))
-Eif_n e_n vdd e_p vdd -1
-Rif_p e_p if_p 235
-Rif_n e_n if_n 235
+* IF source: the tank's impedance driven by a current, as the quad drives
+* it. The tank is the IF coil, the stack's tank capacitors as drawn (they
+* follow the corner) and a fixed stand-in for the rest of the stack's
+* output, 42 fF and 3.0 kohm differential, which the stack showed at
+* 808 MHz with its LO idle at tt beyond its tank capacitors
+* (benches/blocks/rf_load.sp, circuits of commit 872aba4). A passive
+* mixer's gain follows its source impedance at the LO harmonics, so the
+* source is the tank, not a resistor. Levels: a/470 ohm of current, about
+* the voltage that a 470 ohm source of open-circuit a gives.
+xlif if_p if_n vdd coil_ct l={lif_half} q={q_if} f={f_if} k={kif}
+XCt1 if_p if_n cap_cmim w=27.635u l=27.635u m=1
+XCt2 if_n if_p cap_cmim w=27.635u l=27.635u m=1
+Cq if_p if_n 42f
+Rq if_p if_n 3.0k
+Venv_one env_one 0 pwl(0 {a_gain} {t_w2-t_guard} {a_gain} {t_w2-t_guard+t_ramp} 0)
+Venv_pair env_pair 0 pwl(0 0 {t_w2-t_guard} 0 {t_w2-t_guard+t_ramp} {a_1}
++ {t_w3-t_guard} {a_1} {t_w3-t_guard+t_ramp} {a_2}
++ {t_w4-t_guard} {a_2} {t_w4-t_guard+t_ramp} {a_3})
+Bif if_n if_p i = (v(env_one)*sin(6.283185307*{f_if}*time)
++ + v(env_pair)*(sin(6.283185307*{f_one}*time) + sin(6.283185307*{f_two}*time)))/470
 
 * IF mixers and baseband amplifiers with the output loads
 xmi 0 if_p if_n i_p i_n vb bbi_p bbi_n if_mixer
@@ -91,17 +101,15 @@ xw_bbq_n bbq_n 0 cparasitic C=5f
 .options reltol=1e-3
 
 .control
-save if_p if_n bbi_p bbi_n bbq_p bbq_n out_ip out_in out_qp out_qn vdd_lm#branch vdd_lo#branch vdd_div#branch vdd_bb#branch vdd_bias#branch
+save if_p if_n bbi_p bbi_n bbq_p bbq_n out_ip out_in out_qp out_qn vdd_lo#branch vdd_div#branch vdd_bb#branch vdd_bias#branch
 tran 5p $&t_stop 0 20p
 
 * Power of each block over the gain window
 let t_end = t_w1 + t_window
-meas tran i_lm avg vdd_lm#branch from=$&t_w1 to=$&t_end
 meas tran i_lo avg vdd_lo#branch from=$&t_w1 to=$&t_end
 meas tran i_div avg vdd_div#branch from=$&t_w1 to=$&t_end
 meas tran i_bb avg vdd_bb#branch from=$&t_w1 to=$&t_end
 meas tran i_bias avg vdd_bias#branch from=$&t_w1 to=$&t_end
-let p_lna_mixer = -1e3 * vdd_v * i_lm
 let p_lo_buffer = -1e3 * vdd_v * i_lo
 let p_div2 = -1e3 * vdd_v * i_div
 let p_bb_amp = -1e3 * vdd_v * i_bb
@@ -121,6 +129,6 @@ echo "pair_2 $&t_w3" >> if_block.keys
 echo "pair_3 $&t_w4" >> if_block.keys
 echo "window $&t_window" >> if_block.keys
 echo "tones $&f_if $&f_one $&f_two $&f_lo2" >> if_block.keys
-echo "power_mw $&p_lna_mixer $&p_lo_buffer $&p_div2 $&p_bb_amp $&p_bias" >> if_block.keys
+echo "power_mw $&p_lo_buffer $&p_div2 $&p_bb_amp $&p_bias" >> if_block.keys
 .endc
 .end

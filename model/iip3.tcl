@@ -92,7 +92,6 @@ proc main {} {
     puts [format "a_rf_db = %.4f" [fourier::db $a_rf]]
     puts [format "a_if_db = %.4f" [fourier::db $a_if]]
     puts [format "if_from_slopes = %d" [dict get $figures if_from_slopes]]
-    puts [format "a_if_resistive_db = %.4f" [fourier::db [dict get $figures a_if_resistive]]]
     puts [format "a_bb_db = %.4f" [fourier::db [dict get $figures a_bb]]]
     puts [format "irr_rf_db = %.4f" [fourier::db [expr {$a_rf / [dict get $figures a_image]}]]]
 }

@@ -9,7 +9,14 @@ set t_window 250e-9
 
 proc main {} {
     global v_avail t_settle t_window
-    set figures [run::blocks]
+    # The transistor run of the whole receiver goes beside the block benches
+    set rx_folder [run::folder rx]
+    run::write_deck $rx_folder [file join $run::root benches rx.sp]
+    set rx_job [run::start $rx_folder]
+    if {[catch run::blocks figures]} {
+        catch {run::finish $rx_job}
+        error $figures
+    }
 
     # Model with the wanted tone, as the rx bench drives the receiver
     set table [run::model model_tone 2.408e9 $v_avail 0 0 $t_settle $t_window]
@@ -17,11 +24,9 @@ proc main {} {
         v_avail $v_avail f_bb 8e6]
     set cg_model [dict get [baseband::analyse $table $windows] cg_db]
 
-    # One transistor run of the whole receiver
-    set folder [run::folder rx]
-    run::write_deck $folder [file join $run::root benches rx.sp]
-    run::ngspice $folder
-    set log [run::post $folder baseband]
+    # The transistor run of the whole receiver
+    run::finish $rx_job
+    set log [run::post $rx_folder baseband]
     set channel [open $log r]
     set text [read $channel]
     close $channel

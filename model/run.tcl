@@ -57,14 +57,26 @@ proc run::write_deck {folder template {substitutions {}}} {
     close $channel
 }
 
-# Run ngspice on a folder's deck and fail on any error in its log
-proc run::ngspice {folder} {
+# Start ngspice on a folder's deck in the background; finish collects it
+#
+# The block benches of one corner are independent, so a command bench starts
+# them together, each one ngspice process with one thread, and waits for all.
+proc run::start {folder} {
     variable root
     set ::env(ROOT) $root
-    set log [file join $folder run.log]
     puts "run: ngspice in [file tail $folder] at [env SIGNOFF_CORNER]"
-    set started [clock seconds]
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder} message]
+    set channel [open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r]
+    return [list $folder $channel [clock seconds]]
+}
+
+# Wait for a started run and fail on any error in its log
+proc run::finish {job} {
+    lassign $job folder channel started
+    set status [catch {close $channel} message]
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        error "run: ngspice in $folder left no log"
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -84,6 +96,11 @@ proc run::ngspice {folder} {
         error "run: ngspice in $folder exited with an error: $message"
     }
     puts "run: [file tail $folder] done in [expr {[clock seconds] - $started}] s"
+}
+
+# Run ngspice on a folder's deck and wait for it
+proc run::ngspice {folder} {
+    finish [start $folder]
 }
 
 # Run the post-processing of a receiver bench on its folder
@@ -108,17 +125,32 @@ proc run::blocks {} {
     variable root
     set figures [dict create]
 
+    set jobs {}
+    set folders [dict create]
     foreach block {rf if bb} {
         set folder [folder ${block}_block]
         write_deck $folder [file join $root model ${block}_block.sp]
-        ngspice $folder
-        set figures [dict merge $figures [blocks::${block}_figures $folder]]
+        dict set folders $block $folder
+        lappend jobs $block [start $folder]
     }
+    set noise [folder noise]
+    write_deck $noise [file join $root benches nf.sp]
+    lappend jobs noise [start $noise]
 
-    set folder [folder noise]
-    write_deck $folder [file join $root benches nf.sp]
-    ngspice $folder
-    set figures [dict merge $figures [blocks::noise_figures [post $folder nf]]]
+    # Collect every run before judging any, so that none is left behind
+    set failures {}
+    foreach {block job} $jobs {
+        if {[catch {finish $job} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "\n"]
+    }
+    foreach block {rf if bb} {
+        set figures [dict merge $figures [blocks::${block}_figures [dict get $folders $block]]]
+    }
+    set figures [dict merge $figures [blocks::noise_figures [post $noise nf]]]
 
     blocks::write_parameters [env SIGNOFF_DIR] $figures [env SIGNOFF_CORNER]
     return $figures

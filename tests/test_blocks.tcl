@@ -83,4 +83,52 @@ harness::check "the block's own product survives" {
     harness::close_to [lindex $own 1] 90.0 1e-6 phase
 }
 
+puts "test_blocks: series R and C of a load"
+
+# Current phasor into a series R and C at f for a 1 V, zero-phase voltage
+proc series_current {r c f} {
+    set pi [expr {acos(-1.0)}]
+    set x [expr {-1.0 / (2 * $pi * $f * $c)}]
+    return [list [expr {1.0 / hypot($r, $x)}] [expr {-atan2($x, $r) * 180 / $pi}]]
+}
+
+harness::check "100 ohm and 1 pF at 1 GHz read back" {
+    lassign [blocks::series_rc {1.0 0.0} [series_current 100.0 1e-12 1e9] 1e9] r c
+    harness::near $r 100.0 1e-6 r
+    harness::near $c 1e-12 1e-6 c
+}
+
+harness::check "500 ohm and 0.24 pF at 808 MHz, with the voltage at 40 degrees" {
+    lassign [series_current 500.0 0.24e-12 808e6] amplitude phase
+    lassign [blocks::series_rc {0.02 40.0} [list [expr {0.02 * $amplitude}] [expr {$phase + 40.0}]] 808e6] r c
+    harness::near $r 500.0 1e-6 r
+    harness::near $c 0.24e-12 1e-6 c
+}
+
+harness::check "the current at half the frequency does not give the same capacitor" {
+    lassign [blocks::series_rc {1.0 0.0} [series_current 100.0 1e-12 1e9] 0.5e9] r c
+    if {abs($c / 1e-12 - 1.0) < 0.5} {
+        error "c $c from the wrong frequency"
+    }
+}
+
+harness::check "an inductive load fails" {
+    # the current lags: a series R and L
+    harness::raises "*not capacitive*" {
+        blocks::series_rc {1.0 0.0} {0.01 -30.0} 1e9
+    }
+}
+
+harness::check "no current fails" {
+    harness::raises "*no current*" {
+        blocks::series_rc {1.0 0.0} {0.0 0.0} 1e9
+    }
+}
+
+harness::check "a garbled phasor fails" {
+    harness::raises "*not a pair of numbers*" {
+        blocks::series_rc {1.0 0.0} {abc} 1e9
+    }
+}
+
 exit [harness::summary test_blocks]

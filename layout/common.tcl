@@ -1,0 +1,74 @@
+# Layout procedures shared by the cell scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+# Paint a rectangle in microns
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Draw one via centred at x y, with square metal pads of the given size
+set via_layers {
+    via1 {m1 m2 0.2} via2 {m2 m3 0.2} via3 {m3 m4 0.2} via4 {m4 m5 0.2}
+    via5 {m5 m6 0.62}
+}
+proc draw_via {type x y {pad 0.3}} {
+    lassign [dict get $::via_layers $type] below above size
+    if {$type eq "via5"} {
+        set pads [list $below 0.82 $above 1.64]
+    } else {
+        set pads [list $below $pad $above $pad]
+    }
+    foreach {layer width} [concat $pads [list $type $size]] {
+        set h [expr {$width / 2.0}]
+        paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# Stack vias from one metal up to another, with pads large enough to stand alone
+proc via_stack {x y from to} {
+    set types {via1 via2 via3 via4 via5}
+    for {set level $from} {$level < $to} {incr level} {
+        draw_via [lindex $types [expr {$level - 1}]] $x $y 0.4
+    }
+}
+
+# Place a kit device with its lower-left corner at x y
+proc place_device {name device x y params {turn 0}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    if {$turn} {rotate 90}
+    move to ${x}um ${y}um
+    select clear
+}
+
+# Label a port on a patch of metal in the top cell
+proc pin {name layer x y} {
+    paint_box $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Tie the substrate along a rectangle
+proc tie_ring {x1 y1 x2 y2} {
+    foreach {layer half} {psd 0.18 psc 0.08 m1 0.15} {
+        paint_box $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        paint_box $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        paint_box $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        paint_box $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+# Write the cell's GDS, then add the EXTBlock layer that Magic leaves off rppd
+proc write_cell {name} {
+    gds write ${name}_magic.gds
+    puts [exec $::env(PYTHON_EXE) [file join $::root layout extblock.py] ${name}_magic.gds $name.gds]
+    puts "layout: wrote [file join $::out $name.gds]"
+    quit -noprompt
+}

@@ -42,7 +42,7 @@ Every row is met in this run and both configurations end SIGNOFF PASS: signoff/f
 
 The I/Q rows are met, but with less margin than before: the worst of the 40 samples is 2.30 degrees and 0.449 dB, both at ss_cold, against 1.79 degrees and 0.21 dB in the CI run of commit 22d6793. `make iq100` gives 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit (6 at ss_cold on gain, 2 on phase), against the plan's 0.93 degree and 0.155 dB rms and the 0.743 degrees rms of the landed receiver (make iq100 on commit 90d1d24, whose netlists are those of 872aba4) (doc/iq_mismatch.md). The 20-sample rows pass at their fixed seeds, but about one sample in thirty misses, so the I/Q balance is the weakest point of this receiver and is listed in signoff/pending (iq_budget). The lighter divider and the new LO buffer changed together, and the spread was not split between them; the divider's own mismatch runs are in doc/failures.md.
 
-The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.77 dBm at ss_cold and -17.04 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.81 and -10.54 dBm, the baseband amplifiers -15.29 and -14.44 dBm, and the IF mixers' single-level bound -11.44 and -10.59 dBm. The model's conversion gain is within 0.074 dB of the receiver's at every corner. Its RF and IF gains still come from a run of the whole receiver, so that comparison checks the model's equations rather than an independent estimate (signoff/pending, model_independent).
+The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.77 dBm at ss_cold and -17.04 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.81 and -10.54 dBm, the baseband amplifiers -15.29 and -14.44 dBm, and the IF mixers' single-level bound -11.44 and -10.59 dBm. The model's conversion gain is within 0.71 dB of the receiver's at every corner, and none of its gains comes from a run of the whole receiver (section Model; `signoff sim signoff/ferit.toml model` at the four corners on the working tree of 23:45, cells of commit 872aba4: 0.033 dB at tt, 0.712 dB at ss_cold, 0.017 dB at ss_hot, 0.120 dB at ff_cold).
 
 The noise figure estimate at ss_hot is 5.77 dB on the extracted stack, against 5.88 dB in the CI run of commit 22d6793, and 6.63 dB at slow transistors with best-case passives (`signoff sim benches/crossed_rx.toml nf --corner ss_passive_bcs` on commit 872aba4), against 6.60 dB before.
 
@@ -184,7 +184,7 @@ model/ferit_rx.va is the receiver in Verilog-A, compiled with OpenVAF by `make m
 | input | 100 ohm across rf_p and rf_n, so the input voltage is the available voltage | |
 | trap | a notch at 792 MHz, H = 1 - k BP(s), scaled to unity at 2.408 GHz | a_image / a_rf, RF bench |
 | LNA and quad | y = x + c x^3, commutated by tanh(LO1) into a parallel IF tank | a_rf, iip3_rf, tank shape (f_tank, q_tank, r_tank), RF bench |
-| IF mixers | w = v + c w^3 at the IF, times tanh(LO2 I or Q), into a baseband node with a pole | a_if (RF bench, in the receiver), iip3_if (IF bench) |
+| IF mixers | w = v + c w^3 at the IF, times tanh(LO2 I or Q), into a baseband node with a pole | a_if, iip3_if, IF bench |
 | baseband amplifiers | z = b + c b^3, a current from vdd into r_out and c_out, and the loads you connect | a_bb, iip3_bb, r_out, c_out, i_out, bb bench |
 | noise | white noise at the input, the IF and the outputs | the nf bench's three terms at the same corner |
 
@@ -192,11 +192,15 @@ Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept i
 
 | bench | circuit | windows of 125 ns |
 |---|---|---|
-| rf_block | the whole receiver; the RF section is read at the IF nodes, so its load is the real switching IF mixers | the wanted tone, the image tone, then two tones at 2.424 and 2.432 GHz at -39, -36, -33 and -30 dBm; a .ac with the LO idle gives the tank's shape |
-| if_block | lo_buffer, div2, both IF mixers, both baseband amplifiers with their loads, and the stack as lo_buffer's other load; the mixers are driven from 235 ohm per side, about the tank's resonant impedance | one IF tone, then two at 824 and 832 MHz at 60, 107 and 190 mV; every block on its own supply for the power split |
+| rf_block | the bias cell, the stack with its coils and the RF port, and lo_buffer from LO1; fixed stand-ins for the next stages: 533 ohm and 0.240 pF per side at the IF nodes for both IF mixers, 574 ohm and 36 fF per side on the LO nodes for div2's clock input; steps of at most 10 ps | the wanted tone, the image tone, then two tones at 2.424 and 2.432 GHz at -39, -36, -33 and -30 dBm; a .ac with the LO idle gives the tank's shape |
+| if_block | lo_buffer, div2, both IF mixers, both baseband amplifiers with their loads; the mixers are driven by a current into the tank (the IF coil, the stack's tank capacitors as drawn, and 42 fF with 3.0 kohm for the rest of the stack's output); 90 ohm and 86 fF per side stand for the quad's gates on the LO nodes | one IF tone, then two at 824 and 832 MHz at 60, 107 and 190 mV; every block on its own supply for the power split |
 | bb_block | one baseband amplifier on the bias cell, with its loads, from the mixer's 5.4 kohm | one tone at 8 MHz, then two at 24 and 32 MHz at 10, 17.8 and 31.6 mV; .op and .ac for the output |
 
-Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (0.64 and 0.37 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 22d6793), so the model takes a_if from the RF bench, where the real tank drives the mixers.
+No block bench runs the whole receiver, so model_cg compares two estimates that can disagree. The stand-in loads are what the next stages showed at their fundamental at tt (`make rf-load`, benches/blocks/rf_load.sp and if_tank.sp, cells of commit 872aba4). The noise terms still come from the receiver's nf bench, and no row compares the model's noise. The disagreement is largest at ss_cold, where the IF bench reads the mixers' gain 0.55 dB above what the receiver's switching quad leaves them (0.752 against 0.706, the same runs against the CI run of commit 872aba4), because the weak switches at 1.08 V and -20 C follow the source impedance at the LO harmonics most.
+
+With the LO2 polarity fault applied (tests/faults/lo2_polarity.patch, `make netlists`, then `signoff sim signoff/ferit.toml model --corner tt` on the working tree of 23:40), the model reads -19.25 dB and the receiver -12.57 dB, so model_cg reads 6.68 dB and fails. This was run once by hand, outside CI.
+
+Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (0.64 and 0.37 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 22d6793), so the IF bench drives the mixers through the tank and not through a resistor.
 
 The iip3 bench then sweeps the model with two tones at 2.408 and 2.410 GHz from -55 to -43 dBm per tone and prints iip3_dbm, the worst of I, Q and both products, with each stage's intercept referred to the port. The model bench runs the model with the wanted tone and one rx run of the whole receiver, and prints cg_err_db. `make linearity` sweeps the model in power at every corner and writes doc/linearity.md.
 
@@ -204,7 +208,7 @@ The iip3 bench then sweeps the model with two tones at 2.408 and 2.410 GHz from 
 
 One 125 ns window of the whole receiver was timed at ss_hot with one ngspice thread while the first cut was designed (before commit 3b6c506): the rx run took 2.9 CPU-minutes on the schematic. While the stack was drawn (before commit 738a23b), the extracted stack with one device per finger took 647 CPU-seconds for rx at tt, and with its fingers merged 245, which is what the receiver benches now simulate. The budget is 2 CPU-minutes a window and 150 CPU-minutes a landing. Trapezoidal integration at the default reltol keeps it there: gear at reltol=1e-4 took 2.8 times as long, and gear at 1e-3 read the conversion gain 0.8 dB low (schematic, timed while the first cut was designed).
 
-The next table is generated by doc/results.tcl from the same run. The iip3 and model benches run their block benches inside the command; the RF section's block bench is itself a run of the whole receiver, because its load must be the real switching IF mixers. The planted faults reran rx at tt and iip3 at both slow corners.
+The next table is generated by doc/results.tcl from the same run. The iip3 and model benches start their block benches together inside the command, and the model bench its rx run beside them, each one ngspice process with one thread. The planted faults reran rx at tt and iip3 at both slow corners.
 
 The whole of .ci/run on commit 872aba4 took 65 minutes on 8 cores: `make sim` about 5 minutes, the receiver's configuration 38 minutes for its rows and 22 minutes for its faults, and the stack's configuration under a minute. `make iq100` ran beside it for its last 27 minutes, and two single benches in its first minutes, so the run alone is shorter, but it is over the 30-minute aim and the 40-minute ceiling either way. The CPU time has grown from 131 to 233 minutes: the startup, wake and pd benches add about 30, and the model and iip3 benches now take 19 to 27 minutes a run against 10 to 13 before, most likely from the divider's and the LO buffer's larger netlists in their whole-receiver block bench (not isolated). The fault bb_amp_bias_ratio reruns iip3 after the rows, which sets the run's tail.
 
