@@ -248,7 +248,7 @@ whose runs cover each case.
        benches/blocks/rf_load.sp). model_cg now reads 0.017 to 0.712 dB over
        the corners, and with the LO2 polarity fault the model reads -19.25 dB
        against the receiver's -12.57 dB, 6.68 dB apart (model bench at tt,
-       run by hand on the working tree of 23:40, cells of commit 872aba4).
+       run by hand on commit f4ef224).
      - ``model`` at every corner; the LO2 polarity record in the README
        (section Model), run outside CI
    * - 19

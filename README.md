@@ -42,7 +42,7 @@ Every row is met in this run and both configurations end SIGNOFF PASS: signoff/f
 
 The I/Q rows are met, but with less margin than before: the worst of the 40 samples is 2.30 degrees and 0.449 dB, both at ss_cold, against 1.79 degrees and 0.21 dB in the CI run of commit 22d6793. `make iq100` gives 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit (6 at ss_cold on gain, 2 on phase), against the plan's 0.93 degree and 0.155 dB rms and the 0.743 degrees rms of the landed receiver (make iq100 on commit 90d1d24, whose netlists are those of 872aba4) (doc/iq_mismatch.md). The 20-sample rows pass at their fixed seeds, but about one sample in thirty misses, so the I/Q balance is the weakest point of this receiver and is listed in signoff/pending (iq_budget). The lighter divider and the new LO buffer changed together, and the spread was not split between them; the divider's own mismatch runs are in doc/failures.md.
 
-The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.77 dBm at ss_cold and -17.04 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.81 and -10.54 dBm, the baseband amplifiers -15.29 and -14.44 dBm, and the IF mixers' single-level bound -11.44 and -10.59 dBm. The model's conversion gain is within 0.71 dB of the receiver's at every corner, and none of its gains comes from a run of the whole receiver (section Model; `signoff sim signoff/ferit.toml model` at the four corners on the working tree of 23:45, cells of commit 872aba4: 0.033 dB at tt, 0.712 dB at ss_cold, 0.017 dB at ss_hot, 0.120 dB at ff_cold).
+The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.77 dBm at ss_cold and -17.04 dBm at ss_hot in this run. Referred to the port, the RF section alone reads -10.81 and -10.54 dBm, the baseband amplifiers -15.29 and -14.44 dBm, and the IF mixers' single-level bound -11.44 and -10.59 dBm. The model's conversion gain is within 0.71 dB of the receiver's at every corner, and none of its gains comes from a run of the whole receiver (section Model; `signoff sim signoff/ferit.toml model` at the four corners on commit f4ef224, whose cells are those of commit 872aba4: 0.033 dB at tt, 0.712 dB at ss_cold, 0.017 dB at ss_hot, 0.120 dB at ff_cold).
 
 The noise figure estimate at ss_hot is 5.77 dB on the extracted stack, against 5.88 dB in the CI run of commit 22d6793, and 6.63 dB at slow transistors with best-case passives (`signoff sim benches/crossed_rx.toml nf --corner ss_passive_bcs` on commit 872aba4), against 6.60 dB before.
 
@@ -198,7 +198,7 @@ Each c is -4/(3 A^2) times the sign of the stage's cubic, with A its intercept i
 
 No block bench runs the whole receiver, so model_cg compares two estimates that can disagree. The stand-in loads are what the next stages showed at their fundamental at tt (`make rf-load`, benches/blocks/rf_load.sp and if_tank.sp, cells of commit 872aba4). The noise terms still come from the receiver's nf bench, and no row compares the model's noise. The disagreement is largest at ss_cold, where the IF bench reads the mixers' gain 0.55 dB above what the receiver's switching quad leaves them (0.752 against 0.706, the same runs against the CI run of commit 872aba4), because the weak switches at 1.08 V and -20 C follow the source impedance at the LO harmonics most.
 
-With the LO2 polarity fault applied (tests/faults/lo2_polarity.patch, `make netlists`, then `signoff sim signoff/ferit.toml model --corner tt` on the working tree of 23:40), the model reads -19.25 dB and the receiver -12.57 dB, so model_cg reads 6.68 dB and fails. This was run once by hand, outside CI.
+With the LO2 polarity fault applied (tests/faults/lo2_polarity.patch, `make netlists`, then `signoff sim signoff/ferit.toml model --corner tt` on commit f4ef224), the model reads -19.25 dB and the receiver -12.57 dB, so model_cg reads 6.68 dB and fails. This was run once by hand, outside CI.
 
 Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (0.64 and 0.37 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 22d6793), so the IF bench drives the mixers through the tank and not through a resistor.
 

@@ -425,6 +425,6 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: none yet. The row holds with 0.05 dB to spare in these samples, but `make iq100` on commit 90d1d24 reads 1.068 degrees and 0.227 dB rms with 7 of 200 samples over a limit (doc/iq_mismatch.md), against the plan's 0.93 degree and 0.155 dB.
 
 ## RF block bench intercept read through an integration floor
-- Failed: once the RF section's block bench ran the stack alone into a linear stand-in for the IF mixers, its third-order products fell by 4.5, 6.9 and 8.7 dB per 3 dB step and the slope check stopped the model bench at tt (slope 2.24, `signoff sim signoff/ferit.toml model --corner tt` on the working tree of 23:03). Reltol 1e-4 changed nothing.
+- Failed: once the RF section's block bench ran the stack alone into a linear stand-in for the IF mixers, its third-order products fell by 4.5, 6.9 and 8.7 dB per 3 dB step and the slope check stopped the model bench at tt (slope 2.24, `signoff sim signoff/ferit.toml model --corner tt` on the first cut of this bench, before commit f4ef224). Reltol 1e-4 changed nothing.
 - Cause: at steps of at most 20 ps (about 20 points per period at 2.43 GHz) the trapezoidal error left a floor about -78 dB below 1 V in the third-order bins, 7 dB over the lowest level's product. The real switching mixers had masked it with products of their own.
 - Fix: steps of at most 10 ps in model/rf_block.sp, where the slopes read 3.0 (the same run at tt by hand). The IF mixers' bench at 10 ps still reads a third-order slope of 2.40, so their slope failure is theirs and not the integration's.
