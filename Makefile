@@ -66,17 +66,29 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# Block benches at the crossed corners, outside make test
+# Every configuration's rows at the crossed corners, outside make test. A
+# configuration whose rows miss still leaves its table, so signoff sim's
+# status is not taken; the page fails by itself when a table is missing.
 CROSSED_OUT ?= build/crossed
+CROSSED_CORNERS := ff_hot_low,ss_cold_high,ss_passive_bcs,ff_passive_wcs
+CROSSED_RUN ?= make crossed on commit $(shell git rev-parse --short HEAD)
+CROSSED_BENCHES_ferit := rx s11 stab nf startup wake pd model
+CROSSED_BENCHES_lna_mixer := stack
+
+define crossed_sim
+-signoff sim -j $(JOBS) --out $(CROSSED_OUT)/$(1) --corner $(CROSSED_CORNERS) benches/crossed/$(1).toml $(CROSSED_BENCHES_$(1))
+
+endef
 
 .PHONY: crossed
 
-crossed: netlists layout merged
-	tclsh benches/blocks/crossed.tcl $(CROSSED_OUT)
+crossed: netlists model layout merged
+	@rm -rf $(CROSSED_OUT)
+	$(foreach config,ferit $(DRAWN),$(call crossed_sim,$(config)))
+	tclsh doc/crossed.tcl $(CROSSED_OUT) doc/crossed_corners.md "$(CROSSED_RUN)" ferit $(DRAWN)
 
 # Drawn cells: their GDS, and a picture of the stack for the documents
 DRAWN := lna_mixer
-LAYOUT := build/layout/lna_mixer.gds
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -103,10 +115,10 @@ build/merged/%.spice: build/layout/%.gds build/cells/%.spice layout/merge_finger
 	signoff extract signoff/$*.toml $*
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-layout-png: doc/lna_mixer_layout.png
+layout-png: doc/layout.png
 
-doc/lna_mixer_layout.png: $(LAYOUT) layout/lna_mixer_png.py
-	$(PYTHON_EXE) layout/lna_mixer_png.py $(LAYOUT) $@
+doc/layout.png: $(LAYOUTS) layout/cells_png.py
+	$(PYTHON_EXE) layout/cells_png.py $@ $(LAYOUTS)
 
 # I/Q balance in 100 mismatch samples at each slow corner, outside make test.
 # The summary is written whatever signoff sim returns, so that samples that
@@ -173,4 +185,4 @@ div2-power: netlists
 .PHONY: rf-load
 
 rf-load: netlists model merged
-	signoff sim benches/blocks/rf_load.toml rf_load if_tank --corner $(or $(CORNER),tt) --out build/rf_load
+	signoff sim benches/blocks/blocks.toml rf_load if_tank --corner $(or $(CORNER),tt) --out build/rf_load

@@ -82,9 +82,9 @@ These targets build the views and keep the records that are too long for CI:
 |---|---|
 | `make layout` | draws lna_mixer with layout/lna_mixer.tcl in Magic into build/layout/lna_mixer.gds |
 | `make merged` | extracts the drawn stack with `signoff extract` and merges its parallel fingers into build/merged/lna_mixer.spice, the netlist that the receiver benches simulate |
-| `make layout-png` | draws doc/lna_mixer_layout.png with layout/lna_mixer_png.py |
+| `make layout-png` | draws doc/layout.png, every drawn cell on one sheet, with layout/cells_png.py |
 | `make image-check` | runs rx against the image tone settled alone at tt and ss_hot and writes doc/image_window.md |
-| `make crossed` | runs every block bench at four crossed corners and writes doc/crossed_corners.md |
+| `make crossed` | runs the rows of the receiver and of each drawn cell at four crossed corners (benches/crossed) with signoff sim, and writes doc/crossed_corners.md with doc/crossed.tcl |
 | `make iq100` | runs iq with 100 mismatch samples at ss_hot and ss_cold and writes doc/iq_mismatch.md |
 | `make model` | compiles model/ferit_rx.va with OpenVAF into build/ferit_rx.osdi (`make test` does it too) |
 | `make linearity` | runs the iip3 bench at all four corners and sweeps the model in power into doc/linearity.md |
@@ -146,7 +146,7 @@ The baseband amplifier carries 520 uA on each side with a 520 um by 0.55 um inpu
 
 lna_mixer is drawn by layout/lna_mixer.tcl in Magic with the kit's device generators. The LNA pair is four interdigitated units of 18 fingers each side (2.78 um fingers, close to the replica's single finger, so the mirror ratio holds), with the replica beside them. The switch quad is a row of two units per switch mirrored about its centre, with a dummy at each end. The DC blocks, trap capacitors and the two halves of the IF tank capacitor sit symmetrically above and below the rows, and every port is labelled on metal in the top cell. The coils stay outside the core.
 
-![lna_mixer layout](doc/lna_mixer_layout.png)
+![Drawn cells](doc/layout.png)
 
 The drawn stack is 17552 um2, from `signoff run signoff/lna_mixer.toml` in .ci/run on a clean clone of commit 872aba4, which also holds its S11 row, zero DRC errors, an LVS match and the layout fault. The extraction is capacitance only. The gate nets carry about 53 fF each against the 15 fF that the schematic first estimated (summed from `signoff extract` on commit 833c0a6), so the DC blocks (now 1.11 pF) tune that wiring out in series with Lg. The power-down devices (an inverter, the replica's pull-down and the pMOS that opens the quad's gate divider) sit beside the replica, each within reach of a substrate tap. The receiver benches simulate `signoff extract`'s netlist with its parallel fingers merged (layout/merge_fingers.tcl): Magic gives every finger a device of its own, 186 MOS in all, and the merged nine give the same gain, image rejection and stack current in 40% of the time (rx at tt, 647 against 245 CPU-seconds, run while the stack was drawn, before commit 738a23b; doc/failures.md, 'Extracted stack four times slower').
 
@@ -173,7 +173,7 @@ The startup and wake benches never read a value at a fixed time. They run 200 us
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the nf bench holds the quad at balance with the LO idle and adds three terms: the front end from the per-device .noise report, the IF noise over the IF gain, and the baseband noise over the baseband gain, with the baseband nodes terminated as switching terminates them. The port resistors are held at 290 K. Image-band noise is left out.
 
-Block benches in benches/blocks/ were used to size each cell and are not part of the sign-off. `make crossed` runs them at four corners that the locked ones never visit (benches/blocks/crossed.toml), and benches/crossed_rx.toml runs the receiver benches there with `signoff sim`.
+Block benches in benches/blocks/ were used to size each cell and are not part of the sign-off. Run one with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`. `make crossed` runs every configuration's rows at four corners that the locked ones never visit (benches/crossed/corners.toml).
 
 ## Model
 

@@ -42,7 +42,7 @@ I/Q phase and gain error of every mismatch sample:
 
 The drawn lna_mixer stack:
 
-![lna_mixer layout](lna_mixer_layout.png)
+![Drawn cells](layout.png)
 
 ## Linearity and the model
 
