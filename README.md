@@ -55,7 +55,7 @@ The same CI run (stack extracted) prints diagnostics beside the rows (from the b
 | ss_cold | 2.90 | 780 | 772 | 2.35 | 0.58 | 0.47 | 9.33 |
 | ff_cold | 2.82 | 860 | 850 | 2.42 | 0.61 | 0.57 | 13.46 |
 
-The receiver draws 11.53 mW at tt in this run, against 13.22 mW in the CI run of commit 22d6793. By block at tt (the model bench's IF-mixer bench, each block on its own supply), against the specification's shares:
+The receiver draws 11.53 mW at tt in this run, against 13.22 mW in the CI run of commit 22d6793. By block at tt (the model bench's block benches, each block on its own supply: lna_mixer in the RF bench, the others in the IF bench), against the specification's shares:
 
 | block | power at tt | share |
 |---|---|---|
@@ -97,7 +97,7 @@ These targets build the views and keep the records that are too long for CI:
 
 ## Design
 
-| cell | function | power at tt (the model bench's IF-mixer bench in .ci/run on a clean clone of commit 872aba4, each block on its own supply; lna_mixer extracted, the rest schematic) |
+| cell | function | power at tt (the model bench's block benches in .ci/run on a clean clone of commit 872aba4, each block on its own supply; lna_mixer extracted, the rest schematic) |
 |---|---|---|
 | lna_mixer | differential inductively degenerated CS LNA with a stacked double-balanced Gilbert quad, input damping and neutralisation, trap capacitors, IF tank capacitor and the stack's own bias replica; drawn | 3.72 mW |
 | lo_buffer | CML buffer for LO1 | 2.33 mW |

@@ -102,7 +102,7 @@ There is no trim, so every error in the table is untrimmed.
 
 ## Power
 
-The receiver's power row is held at tt. The split between the blocks comes from the model bench's IF-mixer bench at tt, which gives every block a supply of its own while the LO runs. The specification's budget of about 7 mW is exceeded, and the reasons are given below the table.
+The receiver's power row is held at tt. The split between the blocks comes from the model bench's block benches at tt, which give every block a supply of its own while the LO runs (lna_mixer in the RF bench, the others in the IF bench). The specification's budget of about 7 mW is exceeded, and the reasons are given below the table.
 
 @POWER@
 
