@@ -82,4 +82,87 @@ harness::check "a subcircuit without .ends fails" {
     harness::raises "*no .ends*" {merge::merge_text ".subckt a x y\nR1 x y 1k\n"}
 }
 
+puts "test_merge_fingers: series rppd chains"
+set folded [merge::fold_chains [read_case [file join $cases fold_extracted.spice]]]
+
+# Fields of the line that starts with a name
+proc line_of {text name} {
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $name} {
+            return $fields
+        }
+    }
+    return {}
+}
+
+harness::check "a three-segment chain becomes one resistor of 40 um" {
+    set fields [line_of $folded X1]
+    if {[lrange $fields 1 4] ne {a g vss rppd} || [lsearch -exact $fields l=40u] < 0} {
+        error "X1 reads '$fields'"
+    }
+    foreach name {X2 X3 X5 X6} {
+        if {[llength [line_of $folded $name]] > 0} {
+            error "$name is still there"
+        }
+    }
+}
+
+# Summed capacitance between two nets, failing when there is no such line
+proc capacitance {text a b} {
+    set found {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $fields 0] 0] eq "C" && [lsort [lrange $fields 1 2]] eq [lsort [list $a $b]]} {
+            lappend found [merge::value [lindex $fields 3]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] capacitor lines between $a and $b"
+    }
+    return [lindex $found 0]
+}
+
+harness::check "joint capacitors move to the nearer end and sum" {
+    # j1 at 10 of 40 um goes to a, j2 at 20 of 40 um also to a, so C0 and
+    # C1 join C5 and C6 on a, and so does the body f with C8; k1 and k2 go
+    # to b, so C2 and C3 lie from a to b
+    harness::near [capacitance $folded a vss] 25e-15 1e-9 "a to vss, with the body f"
+    harness::near [capacitance $folded a b] 7e-15 1e-9 "a to b"
+}
+
+harness::check "a body follows its joint, and a loose net keeps its tie" {
+    if {[llength [line_of $folded Rfloat0]] > 0} {
+        error "the body f kept its tie"
+    }
+    if {[llength [line_of $folded Rfloat1]] == 0} {
+        error "the loose net lost its tie"
+    }
+    harness::near [capacitance $folded loose vss] 1e-15 1e-9 "loose to vss"
+}
+
+harness::check "a capacitor between two joints of one end is dropped" {
+    if {[llength [line_of $folded C4]] > 0} {
+        error "C4 is still there"
+    }
+}
+
+harness::check "a joint that a transistor reaches is kept" {
+    if {[llength [line_of $folded X7]] == 0 || [llength [line_of $folded X8]] == 0} {
+        error "the chain through m1 was folded"
+    }
+}
+
+harness::check "segments of unequal width are kept" {
+    if {[llength [line_of $folded X10]] == 0 || [llength [line_of $folded X11]] == 0} {
+        error "the chain through n1 was folded"
+    }
+}
+
+harness::check "a segment without a length fails" {
+    harness::raises "*has no l*" {
+        merge::fold_chains ".subckt bad a b vss\nX1 a j vss rppd w=0.5u\nX2 j b vss rppd l=1u w=0.5u\n.ends"
+    }
+}
+
 exit [harness::summary test_merge_fingers]
