@@ -74,6 +74,11 @@ CROSSED_CORNERS := ff_hot_low,ss_cold_high,ss_passive_bcs,ff_passive_wcs
 CROSSED_RUN ?= make crossed on commit $(shell git rev-parse --short HEAD)
 CROSSED_BENCHES_ferit := rx s11 stab nf startup wake pd model
 CROSSED_BENCHES_lna_mixer := stack
+CROSSED_BENCHES_lo_buffer := lo_buffer
+CROSSED_BENCHES_div2 := quad
+CROSSED_BENCHES_if_mixer := if_mixer
+CROSSED_BENCHES_bb_amp := bb_amp
+CROSSED_BENCHES_bias := bias
 
 define crossed_sim
 -signoff sim -j $(JOBS) --out $(CROSSED_OUT)/$(1) --corner $(CROSSED_CORNERS) benches/crossed/$(1).toml $(CROSSED_BENCHES_$(1))
@@ -88,7 +93,7 @@ crossed: netlists model layout merged
 	tclsh doc/crossed.tcl $(CROSSED_OUT) doc/crossed_corners.md "$(CROSSED_RUN)" ferit $(DRAWN)
 
 # Drawn cells: their GDS, and a picture of the stack for the documents
-DRAWN := lna_mixer
+DRAWN := lna_mixer lo_buffer div2 if_mixer bb_amp bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

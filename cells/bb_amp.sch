@@ -54,26 +54,6 @@ C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=Cdec model=cap_cmim w=25.8u l=25.8
 C {lab_pin.sym} 1400 370 0 0 {name=l43 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1400 430 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {1 pF: holds the replica gate against supply steps} 1420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=Cw_g_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l47 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} 2000 30 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 200 0 0 {name=Cw_g_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 0 {name=l51 sig_type=std_logic lab=g_n}
-C {lab_pin.sym} 2000 230 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=Cw_out_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 0 {name=l55 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2000 430 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=Cw_out_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l59 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 2000 630 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 800 0 0 {name=Cw_ib model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 770 0 0 {name=l63 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2000 830 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 790 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p_ib lab=ib}

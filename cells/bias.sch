@@ -77,18 +77,6 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=Cpg model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 1600 570 0 0 {name=l61 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1600 630 0 0 {name=l62 sig_type=std_logic lab=vdd}
 T {1 pF: filters the pMOS gate line} 1620 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=Cw_iref model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l65 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2200 30 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {wire load estimate, gate line} 2220 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 200 0 0 {name=Cw_pgate model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 170 0 0 {name=l69 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 2200 230 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {wire load estimate, gate line} 2220 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 400 0 0 {name=Cw_vb model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 370 0 0 {name=l73 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2200 430 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire load estimate, gate line} 2220 390 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p_iref lab=iref}
@@ -134,10 +122,6 @@ C {lab_pin.sym} 20 2570 0 0 {name=l_mpg_off_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2600 0 0 {name=l_mpg_off_g sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 2600 0 0 {name=l_mpg_off_b sig_type=std_logic lab=vdd}
 T {holds the pMOS mirror gates at vdd in power-down} 40 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 600 0 0 {name=Cw_ng model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 570 0 0 {name=l_cw_ng_a sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2200 630 0 0 {name=l_cw_ng_b sig_type=std_logic lab=vss}
-T {wire load estimate, gate line} 2220 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=Mvd l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.4u pd=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2770 0 0 {name=l_mvd_d sig_type=std_logic lab=vbr}

@@ -49,38 +49,6 @@ C {lab_pin.sym} 820 630 0 0 {name=l44 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 780 600 0 0 {name=l45 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 820 600 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {quad} 840 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=Cw_x_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l49 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 1600 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=Cw_x_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l53 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 1600 230 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=Cw_bb_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l57 sig_type=std_logic lab=bb_p}
-C {lab_pin.sym} 1600 430 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=Cw_bb_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l61 sig_type=std_logic lab=bb_n}
-C {lab_pin.sym} 1600 630 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=Cw_lo_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 0 {name=l65 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 1600 830 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=Cw_lo_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l69 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 1600 1030 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=Cw_if_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l73 sig_type=std_logic lab=if_p}
-C {lab_pin.sym} 1600 1230 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=Cw_if_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 0 {name=l77 sig_type=std_logic lab=if_n}
-C {lab_pin.sym} 1600 1430 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 1390 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 40 0 0 {name=p_if_p lab=if_p}
 C {iopin.sym} -400 80 0 0 {name=p_if_n lab=if_n}

@@ -73,13 +73,6 @@ C {lab_pin.sym} 2160 300 0 1 {name=l_M4_t sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 330 0 0 {name=l_M4_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2160 360 0 1 {name=l_M4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2160 330 0 1 {name=l_M4_b sig_type=std_logic lab=vss}
-T {output wiring to the quad and the divider} 160 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 660 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 630 0 0 {name=l_C5_p sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 200 690 0 0 {name=l_C5_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 660 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 340 630 0 0 {name=l_C6_p sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 340 690 0 0 {name=l_C6_m sig_type=std_logic lab=vss}
 T {enable: one inverter of its own, minimum size} 1060 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 660 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

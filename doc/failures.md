@@ -428,3 +428,33 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: once the RF section's block bench ran the stack alone into a linear stand-in for the IF mixers, its third-order products fell by 4.5, 6.9 and 8.7 dB per 3 dB step and the slope check stopped the model bench at tt (slope 2.24, `signoff sim signoff/ferit.toml model --corner tt` on the first cut of this bench, before commit f4ef224). Reltol 1e-4 changed nothing.
 - Cause: at steps of at most 20 ps (about 20 points per period at 2.43 GHz) the trapezoidal error left a floor about -78 dB below 1 V in the third-order bins, 7 dB over the lowest level's product. The real switching mixers had masked it with products of their own.
 - Fix: steps of at most 10 ps in model/rf_block.sp, where the slopes read 3.0 (the same run at tt by hand). The IF mixers' bench at 10 ps still reads a third-order slope of 2.40, so their slope failure is theirs and not the integration's.
+
+## bb_amp layout: metal2 rules at the resistor heads and gate taps
+- Failed: DRC of the first bb_amp layout gave 162 M2.d errors (the kit rppd's 0.36 x 0.37 um metal2 head pad where no via lands), M2.b notches under the pMOS gate bars, M2.b at the generator's gate pads of the 0.5 um nMOS and the L = 4 um pMOS in bias, and Cnt.c at the ends of the n-well tap strip once the row grew under the bias-ratio fault (signoff run signoff/bb_amp.toml and bias.toml while the cells were drawn).
+- Cause: pads and strips drawn at the generator's minimum, and contact cuts that Magic moves along a strip as it grows.
+- Fix: every head padded to 0.36 x 0.5 um, a flat metal2 strip under each gate bar, `viagate 0` with the via1 off the device, and diffusion 0.3 um past the tap contacts.
+
+## Receiver slowed by the resistor joints of the drawn bb_amp and if_mixer
+- Failed: with bb_amp extracted, rx at tt did not finish in its 20 minutes (schematic about 8 minutes on the shared machine), and with if_mixer extracted rx ran three times slower (25 against 8.3 s per 10 ns).
+- Cause: the long rppd resistors are series segments (32 of 96 um for each 1.6 Mohm gate resistor), and every joint and every resistor body is a net of its own, coupled to its neighbours by wiring capacitance (bb_amp's bench: 3.5 s schematic, 33.8 s extracted, 6.1 s with the joints' capacitors only to vss).
+- Fix: layout/merge_fingers.tcl folds each series chain into one resistor of the summed length and takes the joints' and bodies' capacitors to the nearer end (6.8 s, 93% of the wiring capacitance kept; rx at tt in under 5 minutes with bb_amp and bias drawn). if_mixer's resistors were also drawn as 8 segments of 240 um instead of 24 of 80 um.
+
+## if_mixer bench slowed by the SPARSE solver, and its keys lost
+- Failed: the if_mixer bench timed out after 5 minutes at tt and ss_hot, and once gave no value ('&t_a: no such variable').
+- Cause: about 350 coupling capacitors on the resistor joints made each step ten times slower with SPARSE, and the keys were echoed after `linearize`, which opens a new plot.
+- Fix: `.options klu` in the bench, and the keys written before `linearize`.
+
+## lo_buffer and if_mixer layout rules
+- Failed: DRC M2.b notches at if_mixer's switch gate taps; pSD.i at lo_buffer's pMOS gate ends; M1.b, V1.b and M2.b at the 0.3 and 0.5 um devices M6 and M8; 49 M2.b errors at the tail mirror's source strips; small-pad and via-spacing errors; LVS gave M6 W = 0.305 against 0.3 (signoff run of both cells while drawn).
+- Cause: a 0.2 um gate riser between the generator's via pads, pMOS drawn with one gate contact, the generator's gate contact crowding narrow devices, a poly extension overlapping the active by 0.1 um, and a gate bar painted too close to the strips.
+- Fix: a 0.71 um riser, both gate contacts, narrow devices drawn with a poly contact of their own 0.12 um above the active, the bar trimmed to 0.285 um with its vias below it. A snake rppd for the bias resistors failed DRC at its terminals and extracted no resistor, so straight segments in series were kept.
+
+## div2 layout: wiring on the clock and converter nets
+- Failed: the first extracted divider read 1.05 degrees of quadrature error at tt and stalled at ss_cold and ss_hot; the receiver's I/Q gain error read 0.29 dB at tt; DRC M2.c1 at the pMOS via stubs and M4.b notches at the edge columns (signoff run signoff/div2.toml while drawn).
+- Cause: nets crossing rows on long edge columns (25 to 55 fF on ap, an, ck and the latch nets), a first mirror that paired m with sb, stubs that stopped at their via's centre, and 0.4 um via pads on 0.26 um columns.
+- Fix: shared centre columns, the tail row beside the converter and the dummy latches crossed, so that m/s and mb/sb mirror (16.3/18.0 and 26.5/26.0 fF, 0.18 dB at tt); stubs 0.15 um past the via and 0.4 um edge columns.
+
+## Drawn divider stalls at the slow corners
+- Failed: the extracted div2 stops dividing at ss_cold and ss_hot (div2_quad 20.1 and 78.4 degrees, lock ratio 0.12 and 0), and the receiver with it drawn read -63.9 dB of conversion gain at ss_hot; the schematic reads 0.05 to 0.37 degrees (signoff run signoff/div2.toml and rx with div2 drawn, while it was drawn).
+- Cause: the extraction puts about 12 fF on ckx/ckbx and about 20 fF on ap/an, which the schematic never carried, and the clock inverters MA1/MB1 then no longer flip the cross-coupled pair MC; removing either set of capacitors by hand restores toggling. Three layouts brought ckx from 15.5 to 11.8 fF and ap from 27.8 to 19.7 fF, and MA1n/MB1n at twice and three times their width (hand runs on the extraction) still stalled at both slow corners with 0.008 and 0.18 degrees at tt.
+- Fix: none yet. The receiver keeps div2's schematic, and the divider's row stands in signoff/pending; it needs a faster converter or clock stage in the circuit.
