@@ -168,14 +168,14 @@ linearity: netlists model layout merged
 
 # Datasheet from its template and the last whole run, outside make test
 DATASHEET_RUN ?= build/signoff/ferit
-DATASHEET_STACK_RUN ?= build/signoff/lna_mixer
+DATASHEET_CELL_RUNS ?= build/signoff
 DATASHEET_NAME ?=
 
 .PHONY: datasheet
 
 datasheet:
 	@test -n "$(DATASHEET_NAME)" || { echo 'datasheet: name the run, e.g. make datasheet DATASHEET_NAME="CI of abc1234"'; exit 1; }
-	tclsh doc/datasheet.tcl $(DATASHEET_RUN) $(DATASHEET_STACK_RUN) "$(DATASHEET_NAME)" doc/datasheet.in.md doc/datasheet.md
+	tclsh doc/datasheet.tcl $(DATASHEET_RUN) $(DATASHEET_CELL_RUNS) "$(DATASHEET_NAME)" doc/datasheet.in.md doc/datasheet.md
 
 # Divider supply current by device group at tt, outside make test
 .PHONY: div2-power

@@ -5,16 +5,22 @@ package require csv
 package require json
 
 if {[llength $argv] != 5} {
-    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER STACK_RUN_FOLDER RUN_NAME TEMPLATE OUTPUT"
+    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER CELL_RUNS_FOLDER RUN_NAME TEMPLATE OUTPUT"
     exit 1
 }
-lassign $argv folder stack_folder run_name template output
+lassign $argv folder cell_runs run_name template output
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
-source [file join [file dirname [file normalize [info script]]] area.tcl]
+set cells {lna_mixer lo_buffer div2 if_mixer bb_amp bias}
 
 # Read a file whole, failing when it is absent
 proc slurp {path} {
-    return [area::slurp $path]
+    if {![file exists $path]} {
+        error "datasheet: $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Figures of a run's values.csv, by row: {where value netlist}
@@ -49,11 +55,11 @@ proc command_figures {folder bench corner} {
 # Where a row's figure comes from
 proc source_of {name} {
     switch -- $name {
-        iip3 { return "model, parameters from block benches (stack extracted)" }
-        model_cg { return "model against the receiver (stack extracted)" }
-        nf - nf_stretch { return "receiver, stack extracted (estimate from .noise)" }
-        s11_stack { return "stack alone, extracted" }
-        default { return "receiver, stack extracted" }
+        iip3 { return "model, parameters from block benches (five cells extracted, div2 schematic)" }
+        model_cg { return "model against the receiver (five cells extracted, div2 schematic)" }
+        nf - nf_stretch { return "receiver, five cells extracted (estimate from .noise)" }
+        s11_stack - lob_swing - div2_quad - if_gain - bb_gain - bias_err { return "the cell alone, extracted" }
+        default { return "receiver, five cells extracted, div2 schematic" }
     }
 }
 
@@ -78,26 +84,21 @@ proc results_table {rows figures} {
     return $text
 }
 
-# Area: the drawn stack from signoff, the other cells scaled by its ratio
-proc area_table {stack_folder} {
-    set report [json::json2dict [slurp [file join $stack_folder report.json]]]
-    if {![dict exists $report figures lna_mixer.area_um2]} {
-        error "datasheet: the stack run's report holds no area"
+# Area of every drawn cell from its own signoff run, with the receiver's copies
+proc area_table {cell_runs} {
+    set text "| cell | area of one (um2) | copies | area (um2) |\n|---|---|---|---|\n"
+    set total 0.0
+    foreach {cell copies} {lna_mixer 1 lo_buffer 1 div2 1 if_mixer 2 bb_amp 2 bias 1} {
+        set report [json::json2dict [slurp [file join $cell_runs $cell report.json]]]
+        if {![dict exists $report figures $cell.area_um2]} {
+            error "datasheet: the run of $cell holds no area"
+        }
+        set area [dict get $report figures $cell.area_um2]
+        set total [expr {$total + $copies * $area}]
+        append text [format "| %s | %.0f | %d | %.0f |\n" $cell $area $copies [expr {$copies * $area}]]
     }
-    set drawn [dict get $report figures lna_mixer.area_um2]
-    set stack_devices [area::footprint build/cells/lna_mixer.spice]
-    set ratio [expr {$drawn / $stack_devices}]
-    set text "| cell | area (um2) | how |\n|---|---|---|\n"
-    append text [format "| lna_mixer | %.0f | drawn, from signoff |\n" $drawn]
-    set total $drawn
-    foreach {cell copies} {lo_buffer 1 div2 1 if_mixer 2 bb_amp 2 bias 1} {
-        set estimate [expr {$copies * [area::footprint build/cells/$cell.spice] * $ratio}]
-        set total [expr {$total + $estimate}]
-        set label [expr {$copies > 1 ? "$cell (2 copies)" : $cell}]
-        append text [format "| %s | %.0f | estimate |\n" $label $estimate]
-    }
-    append text [format "| all, without coils and pads | %.0f | estimate |\n" $total]
-    return [list $text $ratio]
+    append text [format "| all cells, without coils, pads and wiring between them | | | %.0f |\n" $total]
+    return $text
 }
 
 # Power of each block at tt against its share of the budget
@@ -158,18 +159,21 @@ proc model_table {folder} {
 }
 
 set figures [read_values [file join $folder spec values.csv]]
-set stack_figures [read_values [file join $stack_folder spec values.csv]]
-set rows [read_rows {signoff/ferit.limits.toml signoff/ferit.toml signoff/lna_mixer.limits.toml}]
-dict for {name values} $stack_figures {
-    if {![dict exists $figures $name]} {
-        dict set figures $name $values
+set row_files {signoff/ferit.limits.toml signoff/ferit.toml}
+foreach cell $cells {
+    lappend row_files signoff/$cell.limits.toml signoff/$cell.toml
+    dict for {name values} [read_values [file join $cell_runs $cell spec values.csv]] {
+        if {![dict exists $figures $name]} {
+            dict set figures $name $values
+        }
     }
 }
+set rows [read_rows $row_files]
 if {![dict exists $figures power]} {
     error "datasheet: the run holds no power figure"
 }
 set total [lindex [dict get $figures power] 0 1]
-lassign [area_table $stack_folder] area ratio
+set area [area_table $cell_runs]
 # Verdict of a run from its report
 proc verdict {run_folder} {
     set report [json::json2dict [slurp [file join $run_folder report.json]]]
@@ -179,7 +183,17 @@ proc verdict {run_folder} {
     return [dict get $report verdict]
 }
 
-# Planted faults of both runs, and what caught each
+# Verdict of every configuration
+proc verdict_table {folder cell_runs cells} {
+    set text "| configuration | verdict |\n|---|---|\n"
+    append text "| signoff/ferit.toml | SIGNOFF [verdict $folder] |\n"
+    foreach cell $cells {
+        append text "| signoff/$cell.toml | SIGNOFF [verdict [file join $cell_runs $cell]] |\n"
+    }
+    return $text
+}
+
+# Planted faults of every run, and what caught each
 proc faults_table {folders} {
     set text "| fault | configuration | result |\n|---|---|---|\n"
     foreach run_folder $folders {
@@ -202,10 +216,8 @@ set text [string map [list \
     @POWER@ [power_table [command_figures $folder model tt] $total] \
     @PD@ [pd_table $figures] \
     @AREA@ $area \
-    @AREA_RATIO@ [format %.2f $ratio] \
-    @VERDICT_FERIT@ [verdict $folder] \
-    @VERDICT_STACK@ [verdict $stack_folder] \
-    @FAULTS@ [faults_table [list $folder $stack_folder]] \
+    @VERDICTS@ [verdict_table $folder $cell_runs $cells] \
+    @FAULTS@ [faults_table [concat [list $folder] [lmap cell $cells {file join $cell_runs $cell}]]] \
     @MODEL@ [model_table $folder]] $text]
 if {[regexp {@[A-Z_]+@} $text marker]} {
     error "datasheet: marker $marker left in the template"

@@ -144,11 +144,22 @@ The baseband amplifier carries 520 uA on each side with a 520 um by 0.55 um inpu
 
 ## Layout
 
-lna_mixer is drawn by layout/lna_mixer.tcl in Magic with the kit's device generators. The LNA pair is four interdigitated units of 18 fingers each side (2.78 um fingers, close to the replica's single finger, so the mirror ratio holds), with the replica beside them. The switch quad is a row of two units per switch mirrored about its centre, with a dummy at each end. The DC blocks, trap capacitors and the two halves of the IF tank capacitor sit symmetrically above and below the rows, and every port is labelled on metal in the top cell. The coils stay outside the core.
+Every leaf is drawn by a Magic Tcl script of its own, layout/CELL.tcl, with the kit's device generators and the few shared procedures of layout/common.tcl. Each cell has a configuration of its own, signoff/CELL.toml, with zero DRC errors, an LVS match and one row on the cell alone. The extraction is capacitance only, and the coils stay outside the cells.
+
+| cell | matching as drawn | its own row | area |
+|---|---|---|---|
+| lna_mixer | LNA pair as four interdigitated units of 18 fingers a side beside its replica; switch quad mirrored about its centre with a dummy at each end; capacitors symmetric above and below the rows | s11_stack, the stack's S11 with its coils | @AREA_lna_mixer@ |
+| lo_buffer | input pair in common centroid, loads split in halves and interleaved, the two output wires of equal length | lob_swing, at least 0.5 V per side into its loads' stand-ins | @AREA_lo_buffer@ |
+| div2 | I and Q halves mirrored about the centre line, converter pair in common centroid (gp gn gn gp), the four outputs on one track of equal shape, the dummy latches crossed so that the latch nets pair up | div2_quad, at most 0.5 degree from a source with lo_buffer's edge | @AREA_div2@ |
+| if_mixer | the four switches in common centroid, coupling capacitors side by side, bias resistors as straight segments in series | if_gain, at least -4 dB from the tank into bb_amp's input | @AREA_if_mixer@ |
+| bb_amp | the pair as 13 units of four 10 um fingers a side, interdigitated about the one replica unit; loads in halves ordered p n n p; coupling capacitors side by side | bb_gain, at least 12 dB into its loads | @AREA_bb_amp@ |
+| bias | nMOS and pMOS mirrors in two interdigitated rows, each with a shorted dummy at both ends | bias_err, every output within 10% of its design current | @AREA_bias@ |
 
 ![Drawn cells](doc/layout.png)
 
-The drawn stack is 17552 um2, from `signoff run signoff/lna_mixer.toml` in .ci/run on a clean clone of commit 872aba4, which also holds its S11 row, zero DRC errors, an LVS match and the layout fault. The extraction is capacitance only. The gate nets carry about 53 fF each against the 15 fF that the schematic first estimated (summed from `signoff extract` on commit 833c0a6), so the DC blocks (now 1.11 pF) tune that wiring out in series with Lg. The power-down devices (an inverter, the replica's pull-down and the pMOS that opens the quad's gate divider) sit beside the replica, each within reach of a substrate tap. The receiver benches simulate `signoff extract`'s netlist with its parallel fingers merged (layout/merge_fingers.tcl): Magic gives every finger a device of its own, 186 MOS in all, and the merged nine give the same gain, image rejection and stack current in 40% of the time (rx at tt, 647 against 245 CPU-seconds, run while the stack was drawn, before commit 738a23b; doc/failures.md, 'Extracted stack four times slower').
+The receiver benches simulate each cell's `signoff extract` netlist after layout/merge_fingers.tcl has merged its parallel fingers and folded its series resistor segments. Magic gives every finger a device of its own and every joint and body of a segmented rppd a net of its own, coupled to its neighbours, and these slowed the receiver by three to four times. The merge keeps every device total and 93% or more of the wiring capacitance (bb_amp's gain bench: 3.5 s on the schematic, 33.8 s on the extraction, 6.8 s merged; doc/failures.md). div2 is drawn and LVS-clean, but its extraction stops dividing at the slow corners, so the receiver still simulates its schematic (signoff/pending, div2:spec:div2_quad and div2_extracted_rx).
+
+In lna_mixer the gate nets carry about 53 fF each against the 15 fF that the schematic first estimated, so the DC blocks (1.11 pF) tune that wiring out in series with Lg. The power-down devices sit beside the replica, each within reach of a substrate tap.
 
 ## Benches
 
@@ -165,6 +176,11 @@ Every bench is a plain ngspice deck in benches/ that includes spice/ferit_rx.spi
 | wake | 100 us of power-down, en rising, 200 us with the LO idle, then the LO starts | wake_ns, pd_ua (the supply current before en rises, the 10 uA reference included) and the same flags |
 | pd | en low with the LO running, the reference fed from its own source, at -20 and 85 C at every corner | pd_ua, lo2_max_v |
 | stack | lna_mixer alone with its coils and the 100 ohm port, .ac with the LO idle (signoff/lna_mixer.toml) | s11_db |
+| lo_buffer | lo_buffer alone from the LO1 source, into 90 ohm and 86 fF (the quad), 574 ohm and 36 fF (div2) and 20 fF per side, 16 LO periods after 40 ns (signoff/lo_buffer.toml) | lob_swing_v, edge_ps |
+| quad | div2 alone from a source with lo_buffer's swing, common mode and 130 ps edge through 326 ohm, into two IF switch gates and 10 fF per output, two windows of eight periods after 50 ns (signoff/div2.toml) | quad_err_deg, settle_drift_deg, lock_ratio, duty cycles, power_mw |
+| if_mixer | an I and a Q copy on one tank driven by a current, ideal 800 MHz LO2, 2.6 pF per baseband node for bb_amp's input, the last of three baseband periods (signoff/if_mixer.toml) | if_gain_db, if_drift_db |
+| bb_amp | one amplifier from 2.7 kohm per side at vb, 40 uA drawn from ib, into 10 kohm and 1 pF per side, four periods after 500 ns (signoff/bb_amp.toml) | gain_db |
+| bias | .op with each output held at its block's diode voltage at tt (signoff/bias.toml) | bias_err_pct and each current |
 | image | the 792 MHz tone alone, settled 300 ns, one baseband period (make image-check) | image_i_db, image_q_db |
 
 The rx bench starts its image window 60 ns after the wanted tone is cancelled, and every projection fits a straight line alongside the tone, because the wanted tone leaves a tail of about 5 ns time constant and the output level still drifts slowly from its start state (found with the settled image run before commit 738a23b, on the schematic; doc/failures.md, 'Image window read the wanted tone's tail'). doc/image_window.md compares the result with the image tone settled alone.
@@ -265,9 +281,9 @@ CPU time of each bench in .ci/run on a clean clone of commit 872aba4 (2026-12-20
 |---|---|
 | cells/ | xschem schematic and symbol of each leaf |
 | spice/ | coil.spice, ferit_rx.spice |
-| layout/ | lna_mixer.tcl (Magic), the EXTBlock step, the finger merge and the picture script |
+| layout/ | one Magic script per cell and their shared procedures (common.tcl), the EXTBlock step, the finger merge and the picture script |
 | benches/ | receiver decks, shared includes, the Tcl measurement code, block benches, the configurations for the checks outside CI |
 | model/ | ferit_rx.va, the iip3 and model command benches, their block benches and the intercept fit |
-| signoff/ | ferit.toml, lna_mixer.toml, the locked limits, pending |
+| signoff/ | ferit.toml, one configuration per drawn cell, the locked limits, pending |
 | tests/ | tests of the measurement code, cases/, faults/ |
 | doc/ | datasheet (generated from datasheet.in.md), design_review.rst, failures.md, the records of the checks outside CI, the plots and their generators |
