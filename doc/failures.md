@@ -456,5 +456,5 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 
 ## Drawn divider stalls at the slow corners
 - Failed: the extracted div2 stops dividing at ss_cold and ss_hot (div2_quad 20.1 and 78.4 degrees, lock ratio 0.12 and 0), and the receiver with it drawn read -63.9 dB of conversion gain at ss_hot; the schematic reads 0.05 to 0.37 degrees (signoff run signoff/div2.toml and rx with div2 drawn, while it was drawn).
-- Cause: the extraction puts about 12 fF on ckx/ckbx and about 20 fF on ap/an, which the schematic never carried, and the clock inverters MA1/MB1 then no longer flip the cross-coupled pair MC; removing either set of capacitors by hand restores toggling. Three layouts brought ckx from 15.5 to 11.8 fF and ap from 27.8 to 19.7 fF, and hand runs on the extraction still stalled at both slow corners, every one with a lock ratio near 0.12: MA1n/MB1n at twice and three times their width, both MA1 and MB1 inverters at twice, and the MC pair at half its width. That no clock-stage sizing moves the lock ratio suggests that the stall starts elsewhere (the converter or the latches), which was not isolated.
+- Cause: the extraction puts about 12 fF on ckx/ckbx and about 20 fF on ap/an, which the schematic never carried, and the clock inverters MA1/MB1 then no longer flip the cross-coupled pair MC; removing either set of capacitors by hand restores toggling. Three layouts brought ckx from 15.5 to 11.8 fF and ap from 27.8 to 19.7 fF, and hand runs on the extraction still stalled at both slow corners, every one with a lock ratio near 0.12: MA1n/MB1n at twice and three times their width, both MA1 and MB1 inverters at twice, and the MC pair at half its width. A probe of the extraction at ss_hot shows the converter toggling (ap and an between 0.14 and 1.03 V) while ckx stays between 0.58 and 1.09 V and ckbx reaches only 0.57 V, so ck and ckb never move; that no clock-stage sizing moves the lock ratio leaves the cause not isolated.
 - Fix: none yet. The receiver keeps div2's schematic, and the divider's row stands in signoff/pending until the stall's cause is found.
