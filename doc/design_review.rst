@@ -346,7 +346,12 @@ whose runs cover each case.
        extractions, and faults that patch only the schematics would no
        longer reach it.
      - breaks CI (once cells are drawn)
-     - Not yet reached: only lna_mixer is drawn, whose fault patches its
-       layout script, and the two circuit faults patch schematics that the
-       receiver still simulates. The drawn-receiver work must patch both.
-     - the faults of signoff/ferit.toml, as today
+     - Each circuit fault patches the cell's schematic and layout/CELL.tcl
+       alike, as the slip would be drawn, so that LVS still matches, and its
+       build step (make netlists merged) redraws, extracts and merges the
+       cell: lo2_polarity in if_mixer and bb_amp_bias_ratio in bb_amp, both
+       of which the receiver simulates from their merged extractions. Each
+       patch was applied to a copy and checked with LVS and its cell's row
+       (if_gain fell to about -80 dB, bb_gain to 6.6 to 8.8 dB).
+     - the faults of signoff/ferit.toml on the drawn receiver (.ci/run on a
+       clean clone of commit 085ae18)

@@ -73,15 +73,16 @@ FERIT needs ngspice 45 with OSDI, xschem, Magic and netgen, the IHP SG13G2 PDK u
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells, draws and extracts the stack, compiles the model, runs the receiver at tt and prints its table |
+| `make sim` | netlists the cells, draws and extracts every cell, compiles the model, runs the receiver at tt and prints its table |
 | `make test` | what CI runs after `make sim`: the measurement tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
 These targets build the views and keep the records that are too long for CI:
 
 | command | what it does |
 |---|---|
-| `make layout` | draws lna_mixer with layout/lna_mixer.tcl in Magic into build/layout/lna_mixer.gds |
-| `make merged` | extracts the drawn stack with `signoff extract` and merges its parallel fingers into build/merged/lna_mixer.spice, the netlist that the receiver benches simulate |
+| `make layout` | draws every cell with its layout/CELL.tcl in Magic into build/layout/CELL.gds |
+| `make merged` | extracts every drawn cell with `signoff extract`, merges its parallel fingers and folds its series resistor segments into build/merged/CELL.spice, the netlists that the receiver benches simulate |
+| `make rf-load` | measures at tt the impedances of the next stages that the model's RF and IF block benches stand fixed loads in for (benches/blocks/rf_load.sp, if_tank.sp) |
 | `make layout-png` | draws doc/layout.png, every drawn cell on one sheet, with layout/cells_png.py |
 | `make image-check` | runs rx against the image tone settled alone at tt and ss_hot and writes doc/image_window.md |
 | `make crossed` | runs the rows of the receiver and of each drawn cell at four crossed corners (benches/crossed) with signoff sim, and writes doc/crossed_corners.md with doc/crossed.tcl |
@@ -91,7 +92,7 @@ These targets build the views and keep the records that are too long for CI:
 | `make datasheet DATASHEET_NAME="CI of abc1234"` | writes doc/datasheet.md from doc/datasheet.in.md and the run in build/signoff |
 | `make plots PLOT_NAME="CI of abc1234"` | draws the datasheet's plots (doc/s11.png, nf_terms.png, iq_phase.png, iip3.png) from the run in build/signoff/ferit (or `PLOT_RUN`) with doc/plots.tcl, each captioned with the run's name, and installs gnuplot-nox where gnuplot is missing |
 
-`.ci/run` installs the Debian packages it uses, checks the tools, and calls `make test`. It needs no HOME of its own, because the Makefile creates the `.xschem` folder that xschem wants.
+`.ci/run` installs the Debian packages it uses, checks the tools, runs `make sim` and then `make test`. It needs no HOME of its own, because the Makefile creates the `.xschem` folder that xschem wants.
 
 `signoff` judges every row of the specification over the corners and mismatch samples, and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. While you design, `signoff sim signoff/ferit.toml BENCH --corner tt` runs one bench at one corner and prints every figure it measures.
 
