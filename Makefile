@@ -39,12 +39,25 @@ sim: netlists model layout merged
 	signoff sim signoff/ferit.toml rx --corner tt
 	@cat build/signoff/ferit.sim.rx/spec/table.md
 
-# Every configuration, whole
+# Every configuration, whole. The configurations run at once, because the
+# drawn cells' own are small and would otherwise wait in line behind the
+# receiver's; each log is printed whole when every run has ended.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: netlists model layout merged
-	@status=0; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	runs=""; \
 	for config in $(CONFIGS); do \
-	  echo "signoff: running $$config"; \
-	  signoff run -j $(JOBS) $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: starting $$config"; \
+	  signoff run -j $(JOBS) $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	  runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "signoff: signoff/$${run#*:}.toml"; \
+	  cat $(SIGNOFF_LOGS)/$${run#*:}.log; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -25,7 +25,10 @@ Rlo_n elo_n lo_in_n 50
 
 * Gear, because trapezoidal integration rang on stiff nodes at the 20 ns
 * steps of the idle LO; the LO's edges force small steps after it starts
-.options method=gear reltol=1e-3
+* A 1e12 ohm shunt on every node (1 pA a volt) and reltol 1e-4: with the
+* drawn bias cell the ramp stopped at its iref node with a timestep too
+* small, at ss_cold without the shunt and at ss_hot with it alone
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save vdd#branch out_ip out_in out_qp out_qn xrx.i_p xrx.i_n xrx.q_p xrx.q_n

@@ -25,7 +25,9 @@ Rlo_n elo_n lo_in_n 50
 
 * Gear, because trapezoidal integration rang on stiff nodes at the 20 ns
 * steps of the idle LO; the LO's edges force small steps after it starts
-.options method=gear reltol=1e-3
+* The shunt and tolerance of the startup deck, whose ramp stopped at the
+* drawn bias cell's iref node without them
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save vdd#branch out_ip out_in out_qp out_qn xrx.i_p xrx.i_n xrx.q_p xrx.q_n

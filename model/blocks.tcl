@@ -277,7 +277,16 @@ proc blocks::bb_figures {folder} {
         set out_high [deembed $out_high $in_high $out_2 $in_2]
         lappend measured [list [lindex $in_1 0] [lindex $in_2 0] [list $out_1 $out_2 $out_low $out_high]]
     }
-    set fit [two_tone_fit out_d $measured]
+    # The amplifier's products lie 60 to 90 dB under its tones, near the
+    # floor of the integration, so where their slope check fails the
+    # lowest single-level intercept stands in, as for the IF mixers
+    if {[catch {two_tone_fit out_d $measured} fit]} {
+        if {![string match "ip3fit: * slope *" $fit]} {
+            error $fit
+        }
+        puts "blocks: baseband amplifier, $fit; taking the lowest single-level intercept"
+        set fit [single_level_bound $measured]
+    }
 
     set g_out [key $keys g_out]
     if {$g_out <= 0} {
@@ -289,6 +298,7 @@ proc blocks::bb_figures {folder} {
     dict set figures a_bb [expr {$output / $input}]
     dict set figures iip3_bb [expr {10 ** ([dict get $fit iip3_db] / 20.0)}]
     dict set figures sign_bb [dict get $fit sign]
+    dict set figures bb_from_slopes [dict get $fit from_slopes]
     dict set figures r_out $r_out
     dict set figures c_out [expr {max([key $keys c_out], 0.0)}]
     dict set figures i_out [expr {[key $keys v_out] * (1.0 / $r_out + 1.0 / $r_load)}]

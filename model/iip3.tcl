@@ -92,6 +92,7 @@ proc main {} {
     puts [format "a_rf_db = %.4f" [fourier::db $a_rf]]
     puts [format "a_if_db = %.4f" [fourier::db $a_if]]
     puts [format "if_from_slopes = %d" [dict get $figures if_from_slopes]]
+    puts [format "bb_from_slopes = %d" [dict get $figures bb_from_slopes]]
     puts [format "a_bb_db = %.4f" [fourier::db [dict get $figures a_bb]]]
     puts [format "irr_rf_db = %.4f" [fourier::db [expr {$a_rf / [dict get $figures a_image]}]]]
 }

@@ -217,7 +217,7 @@ No block bench runs the whole receiver, so model_cg compares two estimates that 
 
 With the LO2 polarity fault applied (tests/faults/lo2_polarity.patch, `make netlists`, then `signoff sim signoff/ferit.toml model --corner tt` on commit f4ef224), the model reads -19.25 dB and the receiver -12.57 dB, so model_cg reads 6.68 dB and fails. This was run once by hand, outside CI.
 
-Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. A passive mixer's gain follows its source impedance at the LO harmonics (0.64 and 0.37 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 22d6793), so the IF bench drives the mixers through the tank and not through a resistor.
+Two-tone products are projected with fourier::project_tones, which fits every tone of the window and a slow drift together, and the IIP3 is the intercept of the fundamental and third-order lines through at least three levels (model/ip3fit.tcl, tested in tests/test_ip3fit.tcl). A level's third-order product that the block's input node already carries is removed first. The IF mixers' products do not follow the cubic slope at any level (others of similar size share their bins below about 100 mV, and the switches clip near 300 mV), so where their slope check fails the lowest intercept that any single level implies stands in for theirs, which overstates their share. The baseband amplifier's products lie 60 to 90 dB under its tones, near the floor of the integration, and on the drawn amplifier their slope fails too (2.06 to 2.16 at the slow corners, .ci/run on a clean clone of commit 085ae18), so the same bound stands in there; the iip3 bench prints if_from_slopes and bb_from_slopes. A passive mixer's gain follows its source impedance at the LO harmonics (0.64 and 0.37 dB between the tank and a resistor at ss_hot and ss_cold in the CI run of commit 22d6793), so the IF bench drives the mixers through the tank and not through a resistor.
 
 The iip3 bench then sweeps the model with two tones at 2.408 and 2.410 GHz from -55 to -43 dBm per tone and prints iip3_dbm, the worst of I, Q and both products, with each stage's intercept referred to the port. The model bench runs the model with the wanted tone and one rx run of the whole receiver, and prints cg_err_db. `make linearity` sweeps the model in power at every corner and writes doc/linearity.md.
 

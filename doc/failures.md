@@ -458,3 +458,13 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the extracted div2 stops dividing at ss_cold and ss_hot (div2_quad 20.1 and 78.4 degrees, lock ratio 0.12 and 0), and the receiver with it drawn read -63.9 dB of conversion gain at ss_hot; the schematic reads 0.05 to 0.37 degrees (signoff run signoff/div2.toml and rx with div2 drawn, while it was drawn).
 - Cause: the extraction puts about 12 fF on ckx/ckbx and about 20 fF on ap/an, which the schematic never carried, and the clock inverters MA1/MB1 then no longer flip the cross-coupled pair MC; removing either set of capacitors by hand restores toggling. Three layouts brought ckx from 15.5 to 11.8 fF and ap from 27.8 to 19.7 fF, and hand runs on the extraction still stalled at both slow corners, every one with a lock ratio near 0.12: MA1n/MB1n at twice and three times their width, both MA1 and MB1 inverters at twice, and the MC pair at half its width. A probe of the extraction at ss_hot shows the converter toggling (ap and an between 0.14 and 1.03 V) while ckx stays between 0.58 and 1.09 V and ckbx reaches only 0.57 V, so ck and ckb never move; that no clock-stage sizing moves the lock ratio leaves the cause not isolated.
 - Fix: none yet. The receiver keeps div2's schematic, and the divider's row stands in signoff/pending until the stall's cause is found.
+
+## Start-up stopped at the drawn bias cell's reference node
+- Failed: with the bias cell drawn, the startup bench stopped with a timestep too small at node iref, 0.61 us into the supply ramp at ss_cold (.ci/run on a clean clone of commit 085ae18); a 1e12 ohm shunt alone moved the stop to ss_hot at 0.46 us.
+- Cause: a numerical stall of gear at reltol 1e-3 while the reference diode turns on under the ramping current, with the extraction's coupling from en, enb and vb on that node; the schematic never stalled.
+- Fix: reltol 1e-4 with the 1e12 ohm shunt in the startup and wake decks; start-up then reads 167 to 225 ns at the slow corners, within 20 ns of the other settings tried (10 ns steps with and without the shunt).
+
+## Baseband amplifier's intercept slope lost on the drawn amplifier
+- Failed: the iip3 and model benches stopped at ss_cold and ss_hot with a third-order slope of 2.16 and 2.06 in the baseband block bench, so iip3 and model_cg were not measured and the bias-ratio fault could not be judged (.ci/run on a clean clone of commit 085ae18).
+- Cause: the amplifier's products lie 60 to 90 dB under its tones, near the integration's floor, and on the extraction the lowest level's product sits above the cubic line.
+- Fix: the same single-level bound as the IF mixers where the slope check fails (bb_from_slopes = 0); iip3 reads -17.69 and -16.93 dBm, and the bias-ratio fault takes ss_cold to -21.93 dBm (signoff sim by hand, before the commit that carries this note).
