@@ -35,7 +35,7 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
-puts "Figures from $run_name. Every receiver figure comes from the receiver with lna_mixer extracted (its drawn layout, merged fingers) and the other five blocks schematic. signoff/ferit.toml is of kind models, whose label in the last column says schematic even for the extracted stack (signoff/lna_mixer.toml, of kind analog, labels the same stack layout), so read it as extracted for the stack. The noise figure is an estimate from .noise."
+puts "Figures from $run_name. Every receiver figure comes from the receiver with lna_mixer, lo_buffer, if_mixer, bb_amp and bias extracted (their drawn layouts, fingers merged and resistor segments folded) and div2 schematic, because its extraction stalls at the slow corners. signoff/ferit.toml is of kind models, whose label in the last column says schematic for every receiver row because div2 is simulated from its schematic. The noise figure is an estimate from .noise."
 puts ""
 puts "| row | limit | worst | at | best | status |"
 puts "|---|---|---|---|---|---|"

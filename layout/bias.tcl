@@ -29,20 +29,6 @@ dict set rail_y bottom,vbs [expr {$bottom_y - $pitch}]
 dict set rail_y bottom,vb [expr {$bottom_y - 2 * $pitch}]
 set taps [dict create]
 
-# Run a vertical line from y to its rail and drop the via onto the rail
-proc line {bus net layer x y} {
-    set rail [dict get $::rail_y $bus,$net]
-    set half [expr {$layer eq "m2" ? 0.1 : $layer eq "m3" ? 0.15 : $layer eq "m5" ? 0.5 : 0.82}]
-    paint_box $layer [expr {$x - $half}] [expr {min($y, $rail)}] [expr {$x + $half}] [expr {max($y, $rail)}]
-    switch $layer {
-        m2 {via_stack $x $rail 2 4}
-        m3 {draw_via via3 $x $rail}
-        m5 {draw_via via4 $x $rail}
-        m6 {via_stack $x $rail 4 6}
-    }
-    dict lappend ::taps $bus,$net $x
-}
-
 # Devices: name, finger width, length, fingers, the nets of the even strips,
 # the odd strips and the gate. The mirrors sit in one interdigitated row of
 # each type, with a shorted dummy at both ends. pMOS take their gates at the

@@ -72,3 +72,19 @@ proc write_cell {name} {
     puts "layout: wrote [file join $::out $name.gds]"
     quit -noprompt
 }
+
+# Run a vertical line from y to a bus rail and drop the via onto the rail.
+# The calling script keeps the rails' heights in rail_y and the taps in taps,
+# both keyed by bus,net.
+proc line {bus net layer x y} {
+    set rail [dict get $::rail_y $bus,$net]
+    set half [expr {$layer eq "m2" ? 0.1 : $layer eq "m3" ? 0.15 : $layer eq "m5" ? 0.5 : 0.82}]
+    paint_box $layer [expr {$x - $half}] [expr {min($y, $rail)}] [expr {$x + $half}] [expr {max($y, $rail)}]
+    switch $layer {
+        m2 {via_stack $x $rail 2 4}
+        m3 {draw_via via3 $x $rail}
+        m5 {draw_via via4 $x $rail}
+        m6 {via_stack $x $rail 4 6}
+    }
+    dict lappend ::taps $bus,$net $x
+}
