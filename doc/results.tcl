@@ -79,7 +79,7 @@ if {[dict size $times] == 0} {
     exit 1
 }
 puts ""
-puts "CPU time of each bench in $run_name, one ngspice thread per run, from each run's start to the end of its log (to the nearest second)."
+puts "Time of each bench in $run_name, from each run's start to the end of its log (to the nearest second), one ngspice thread per process. Every configuration runs at once on the 8 cores, so a run's minutes include its waits for a core, and the iip3 and model benches run their block benches side by side, so theirs are wall minutes of four or five processes."
 puts ""
 puts "| bench | corner | runs | minutes per run | minutes in all |"
 puts "|---|---|---|---|---|"
