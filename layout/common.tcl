@@ -88,3 +88,16 @@ proc line {bus net layer x y} {
     }
     dict lappend ::taps $bus,$net $x
 }
+
+# One field of a rail in the calling script's rails, keyed by net
+proc rail {net {field 1}} {
+    return [lindex [dict get $::rails $net] $field]
+}
+
+# Paint every rail of rails given as layer, centre, half width, left and right
+proc draw_rails {} {
+    dict for {net spec} $::rails {
+        lassign $spec layer y half left right
+        paint_box $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
+    }
+}

@@ -30,13 +30,7 @@ set rails [dict create \
     lo_p [list m4 6.0 0.25 -11.0 11.0] \
     lo_n [list m4 7.0 0.25 -11.0 11.0] \
     vb [list m3 8.0 0.25 -25.0 25.0]]
-proc rail {net {field 1}} {
-    return [lindex [dict get $::rails $net] $field]
-}
-dict for {net spec} $rails {
-    lassign $spec layer y half left right
-    paint_box $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
-}
+draw_rails
 
 # Place the switch units and tap them: sources down, drains and gates up
 set i 0

@@ -107,9 +107,6 @@ set rails [dict create \
     if_n [list m4 [expr {$quad_y + 6.3}] 0.5 20.5] \
     lo_gp [list m4 [expr {$quad_y + 7.8}] 0.5 48.5] \
     lo_gn [list m4 [expr {$quad_y + 9.3}] 0.5 48.5]]
-proc rail {net {field 1}} {
-    return [lindex [dict get $::rails $net] $field]
-}
 dict for {net spec} $rails {
     lassign $spec layer y half extent
     paint_box $layer -$extent [expr {$y - $half}] $extent [expr {$y + $half}]

@@ -22,13 +22,7 @@ set rails [dict create \
     vcm [list m3 26.2 0.15 -33.96 20.15] \
     vtop [list m3 27.5 0.15 -2.48 13.63] \
     enb [list m3 36.0 0.15 -11.185 24.4]]
-proc rail {net {field 1}} {
-    return [lindex [dict get $::rails $net] $field]
-}
-dict for {net spec} $rails {
-    lassign $spec layer y half left right
-    paint_box $layer $left [expr {$y - $half}] $right [expr {$y + $half}]
-}
+draw_rails
 
 # Place the tail mirror with its diode in the middle. Sources join on a
 # metal2 bar to the ring, drains rise to the tail rail, and the gate bars
