@@ -44,7 +44,7 @@ The I/Q rows are met: the worst of the 40 samples is 2.26 degrees and 0.310 dB, 
 
 The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.69 dBm at ss_cold and -16.93 dBm at ss_hot in this run. The baseband amplifier's and the IF mixers' figures there are single-level bounds, because their third-order slopes failed (if_from_slopes and bb_from_slopes are 0). The model's conversion gain is within 0.81 dB of the receiver's at every corner (0.026 dB at tt, 0.809 dB at ss_cold), and none of its gains comes from a run of the whole receiver. At ss_cold the IF bench reads the mixers' gain about 0.55 dB above what the receiver's switching quad leaves them, which sets most of that difference.
 
-The noise figure estimate at ss_hot is 5.97 dB with five cells extracted, against 5.77 dB in the CI run of commit 872aba4 with the stack alone extracted. At slow transistors with best-case passives it is @NF_BCS@ (`make crossed` on commit 4ab43b7, doc/crossed_corners.md).
+The noise figure estimate at ss_hot is 5.97 dB with five cells extracted, against 5.77 dB in the CI run of commit 872aba4 with the stack alone extracted. At slow transistors with best-case passives it is 6.91 dB (`make crossed` on commit 4ab43b7, doc/crossed_corners.md), under 7 dB but not 0.5 dB below it, and listed in signoff/pending (nf_crossed_margin).
 
 The same CI run prints diagnostics beside the rows (from the benches rx, s11 and nf). The stack current is designed for 3.0 mA, and the noise terms add to F as F_lna + term_if + term_bb.
 
