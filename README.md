@@ -139,7 +139,7 @@ The trap's capacitors meet at a common node that goes to vss through 1 kohm. In 
 
 The LO buffer draws 1.93 mA at tt from a 1:95 tail mirror of the bias cell's 20 uA, with 326 ohm loads and its input common mode at 0.80 vdd, so that the tail stays saturated at 1.08 V. It gives 0.57 to 0.63 V per side and a 118 to 135 ps rise into the quad and the divider over the four corners (lo_buffer_tran, schematic, on the extracted stack and the schematic divider and bias cell, working tree after commit 3ae574c). Lower loads would save more power, but the quad's IF gain at ss_hot follows the swing, and 297 ohm cost 0.1 to 0.16 dB of noise figure there.
 
-The divider takes its 20 uA from the bias cell (ib_div) into a diode that is one unit of each converter tail (1:12), so its current follows the reference and not the supply. It rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. A 4 um and 8 um cross-coupled pair makes both clock edges fast: a weaker one let each amplifier's slow mirror edge set one clock edge, which skewed the duty cycle (1.18 degrees of I/Q phase error without mismatch). Weak cross-coupled inverters make each pair of outputs cross together. The divider draws 2.64 mW at tt, against 3.83 mW before and the plan's 1.5 mW share. Four cuts between 1.48 and 1.78 mW failed the I/Q rows or spread the phase past its share (doc/failures.md), so the 1.5 mW share and the receiver's 10.5 mW step are not reached and are listed in signoff/pending.
+The divider takes its 20 uA from the bias cell (ib_div) into a diode that is one unit of each converter tail (1:12), so its current follows the reference and not the supply. It rests at the rails when the LO is idle, because a weak keeper on its converter outputs gives a symmetric hysteresis. Its two converter amplifiers switch at the crossings of lo_p and lo_n, so the clock duty cycle follows the crossings rather than the common mode. A 4 um and 8 um cross-coupled pair makes both clock edges fast: a weaker one let each amplifier's slow mirror edge set one clock edge, which skewed the duty cycle (1.18 degrees of I/Q phase error without mismatch). Weak cross-coupled inverters make each pair of outputs cross together. The divider draws 2.59 mW at tt (the model bench's IF block bench, schematic, in .ci/run on a clean clone of commit 4ab43b7), against 3.83 mW before and the plan's 1.5 mW share. Four cuts between 1.48 and 1.78 mW failed the I/Q rows or spread the phase past its share (doc/failures.md), so the 1.5 mW share and the receiver's 10.5 mW step are not reached and are listed in signoff/pending.
 
 The baseband amplifier carries 520 uA on each side with a 520 um by 0.55 um input pair, 1.1 kohm loads, 1.6 Mohm gate bias resistors and 9 pF input coupling, and the if_mixer biases its baseband nodes through 1920 um rppd resistors from vb. The pair's length of 0.55 um sets its intercept: at 0.4 um the curvature of its output conductance limited it to 0.30 V per tone at the input at ss_hot (bb_block, schematic, cells of commit a338681). The replica is four of the pair's 10 um fingers at 40 uA (1:13), four times the earlier current, because at 10 uA its gm could not finish the gates within the wake window. vb comes from a source follower whose 0.25 V copies the drop of a 25 kohm resistor under a matched diode, so it can source the precharge current.
 
