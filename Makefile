@@ -105,7 +105,7 @@ crossed: netlists model layout merged
 	$(foreach config,ferit $(DRAWN),$(call crossed_sim,$(config)))
 	tclsh doc/crossed.tcl $(CROSSED_OUT) doc/crossed_corners.md "$(CROSSED_RUN)" ferit $(DRAWN)
 
-# Drawn cells: their GDS, and a picture of the stack for the documents
+# Drawn cells: their GDS, and one picture of them all for the documents
 DRAWN := lna_mixer lo_buffer div2 if_mixer bb_amp bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
