@@ -21,26 +21,26 @@ Figures from .ci/run on a clean clone of commit 4ab43b7 (2026-12-21). Every rece
 | row | limit | worst | at | best | status |
 |---|---|---|---|---|---|
 | cg_tt | at least 24 dB | 30.4 dB | tt | 30.4 dB | met, schematic |
-| cg | at least 24 dB | 28.36 dB | ss_hot | 30.4 dB | met, schematic |
+| cg | at least 24 dB | 28.36 dB | ss_hot | 30.4 dB | met, schematic; fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there |
 | s11 | at most -7 dB | -8.674 dB | ff_cold | -9.86 dB | met, schematic |
 | s11_stretch | at most -10 dB | -8.674 dB | ff_cold | -9.86 dB | stretch, missed, schematic |
-| irr | at least 28 dB | 32.27 dB | ss_cold | 37.35 dB | met, schematic |
-| iq_phase | at most 3 deg | 2.263 deg | ss_cold sample 13 | 0.0394 deg | met, schematic |
-| iq_gain | at most 0.5 dB | 0.3103 dB | ss_cold sample 4 | 0.002348 dB | met, schematic |
+| irr | at least 28 dB | 32.27 dB | ss_cold | 37.35 dB | met, schematic; fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there |
+| iq_phase | at most 3 deg | 2.263 deg | ss_cold sample 13 | 0.0394 deg | met, schematic; fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there |
+| iq_gain | at most 0.5 dB | 0.3103 dB | ss_cold sample 4 | 0.002348 dB | met, schematic; fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there |
 | nf | at most 7 dB | 5.971 dB | ss_hot | 4.539 dB | met, schematic |
 | nf_stretch | at most 5 dB | 5.971 dB | ss_hot | 4.539 dB | stretch, missed, schematic |
 | iip3 | at least -20 dBm | -17.69 dBm | ss_cold | -16.93 dBm | met, schematic |
 | model_cg | at most 1 dB | 0.8089 dB | ss_cold | 0.0263 dB | met, schematic |
 | power | at most 16 mW | 11.47 mW | tt | 11.47 mW | met, schematic |
-| startup | at most 2000 ns | 224.8 ns | ss_cold | 154.1 ns | met, schematic |
-| stab | at least 0 ohm | 5.671 ohm | ff_cold | 8.35 ohm | met, schematic |
+| startup | at most 2000 ns | 224.8 ns | ss_cold | 154.1 ns | met, schematic; after a 1 us ramp of vdd, en and the 10 uA reference together |
+| stab | at least 0 ohm | 5.671 ohm | ff_cold | 8.35 ohm | met, schematic; read over 0.5 to 3 GHz only |
 | pd_tt | at most 1 uA | 0.04808 uA | tt | 0.04808 uA | met, schematic |
 | pd | at most 10 uA | 2.014 uA | ff_cold temp=85 | 0.001013 uA | met, schematic |
 | wake | at most 2000 ns | 760.2 ns | ss_hot | 475.5 ns | met, schematic |
 
-Every row is met in this run. signoff/ferit.toml ends SIGNOFF PASS with 17 of 17 rows met and both circuit faults caught, and the configurations of lna_mixer, lo_buffer, if_mixer, bb_amp and bias end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. signoff/div2.toml ends SIGNOFF OPEN: the divider is drawn, DRC-clean and LVS-matched, but its extraction stops dividing at the slow corners, so its row is listed in signoff/pending and the receiver still simulates its schematic. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. The circuit fault lo2_polarity, now patched into if_mixer's schematic and layout alike, is caught by cg_tt at -37.61 dB, and bb_amp_bias_ratio (the replica at sixteen fingers in bb_amp's schematic and layout) by iip3, which it takes to -21.93 dBm at ss_cold (-19.76 dBm at ss_hot). The stack's layout fault is caught by LVS.
+Every row is met in this run by the receiver with div2's schematic. With the drawn divider in its place, cg, irr, iq_phase and iq_gain fail at ss_cold and ss_hot, because the drawn divider stops dividing there and gives the IF mixers no LO2 (the rx bench read -63.9 dB of conversion gain at ss_hot with div2 drawn, doc/failures.md, 'Drawn divider stalls at the slow corners'). signoff/ferit.toml ends SIGNOFF PASS with 17 of 17 rows met and both circuit faults caught, and the configurations of lna_mixer, lo_buffer, if_mixer, bb_amp and bias end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. signoff/div2.toml ends SIGNOFF OPEN: the divider is drawn, DRC-clean and LVS-matched, but its extraction stops dividing at the slow corners, so its row is listed in signoff/pending and the receiver still simulates its schematic. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. The circuit fault lo2_polarity, now patched into if_mixer's schematic and layout alike, is caught by cg_tt at -37.61 dB, and bb_amp_bias_ratio (the replica at sixteen fingers in bb_amp's schematic and layout) by iip3, which it takes to -21.93 dBm at ss_cold (-19.76 dBm at ss_hot). The stack's layout fault is caught by LVS.
 
-The I/Q rows are met: the worst of the 40 samples is 2.26 degrees and 0.310 dB, both at ss_cold, against 2.30 degrees and 0.449 dB in the CI run of commit 872aba4 with every block but the stack schematic. `make iq100` was not rerun on the drawn cells; on commit 90d1d24 (the netlists of 872aba4) it gave 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit, against the plan's 0.93 degree and 0.155 dB rms (doc/iq_mismatch.md). That spread is listed in signoff/pending (iq_budget).
+With div2's schematic the I/Q rows are met: the worst of the 40 samples is 2.26 degrees and 0.310 dB, both at ss_cold, against 2.30 degrees and 0.449 dB in the CI run of commit 872aba4 with every block but the stack schematic. `make iq100` was not rerun on the drawn cells; on commit 90d1d24 (the netlists of 872aba4) it gave 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit, against the plan's 0.93 degree and 0.155 dB rms (doc/iq_mismatch.md). That spread is listed in signoff/pending (iq_budget).
 
 The iip3 row comes from the Verilog-A model with the parameters that its block benches wrote at the same corner (section Model below): -17.69 dBm at ss_cold and -16.93 dBm at ss_hot in this run. The baseband amplifier's and the IF mixers' figures there are single-level bounds, because their third-order slopes failed (if_from_slopes and bb_from_slopes are 0). The model's conversion gain is within 0.81 dB of the receiver's at every corner (0.026 dB at tt, 0.809 dB at ss_cold), and none of its gains comes from a run of the whole receiver. At ss_cold the IF bench reads the mixers' gain about 0.55 dB above what the receiver's switching quad leaves them, which sets most of that difference.
 
@@ -65,7 +65,7 @@ The receiver draws 11.47 mW at tt in this run, against 13.22 mW in the CI run of
 | bb_amp (both) and bias | 2.86 mW | 1.0 mW |
 | receiver | 11.47 mW | about 7 mW; 10.5 mW in the plan's first step; row at most 16 mW |
 
-In power-down the receiver draws 0.048 uA at tt and at most 2.01 uA (ff_cold, 85 C) with the LO running, start-up takes 154 to 225 ns after the supply ramp and wake 476 to 760 ns after en rises, all in this run.
+In power-down the receiver draws 0.048 uA at tt and at most 2.01 uA (ff_cold, 85 C) with the LO running, start-up takes 154 to 225 ns after a 1 us ramp of the supply, en and the 10 uA reference together, and wake 476 to 760 ns after en rises, all in this run.
 
 ## Getting started
 
@@ -124,18 +124,18 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 10 uA bias reference, left on in power-down |
-| en | input | CMOS level: vdd receives, vss powers down |
+| en | input | CMOS level: vdd receives, vss powers down. Raise it after the supply has settled. |
 | rf_p, rf_n | input | RF, 100 ohm differential, through the gate inductors and bond wires |
 | lo_in_p, lo_in_n | input | LO1, 1.6 GHz, 0.6 V peak to peak per side open circuit from 50 ohm, AC-coupled |
 | out_ip, out_in, out_qp, out_qn | output | I and Q baseband, differential, for 10 kohm and 1 pF per side |
 
 With en low the receiver draws only leakage, with the LO running or idle: 0.048 uA at tt, and at most 2.01 uA at ff_cold and 85 C, over every corner at -20 and 85 C, with the LO running and the reference fed from its own source (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). Each block makes its own complement of en with one inverter. The bias cell pulls its pMOS mirror gates to vdd and its nMOS gate line to vss, so the reference current then flows to vss through that switch. lna_mixer pulls its replica to vss and opens the quad's gate divider at the top, which takes the quad's gates to vss. lo_buffer pulls its tail mirror to vss, opens its common-mode divider and holds its input pair's gates at vss, so the running LO no longer charges its tail. div2 stops its converter, opens its tails and common-mode path, holds its clock so that no edge reaches the latches, and holds every output low, so every IF switch is off. bb_amp pulls its replica, and through its bias resistors the pair's gates, to vdd, and its outputs rest at vss through the loads.
 
-After en rises, or after the supply comes up with en high, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 154 to 225 ns after a 1 us supply ramp and wake 476 to 760 ns after en rises (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
+After en rises, or after the supply comes up with en high over a ramp of about 1 us as in the startup bench, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 154 to 225 ns after a 1 us ramp of the supply, with en and the 10 uA reference ramping beside it, and wake 476 to 760 ns after en rises (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). The window is timed from en, not from the supply. With en tied to a supply that ramps over about 100 us, the window closes while the supply is still low, the coupling capacitors keep that low supply's bias, and the 23 us loop then has to settle them, so the outputs fail to settle within 2 us of the ramp's end. Raise en after the supply has settled, where the wake figure applies. Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
 
 ### Blocks
 
-The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the core a negative input resistance there, about -4.4 ohm at 1.93 GHz at ff_cold before this design was changed; the gate coil's loss hid it at the pin. The LNA carries 0.14 pF cross-coupled gate-to-drain capacitors that cancel most of its Cgd, 0.05 pF across each source coil, which raises the coil's in-band reactance by about 7% and restores the match's real part, and 4.2 kohm across its gates. The stab bench reads the core's own input impedance at its gate nodes, inside the gate coils, over every drive of the two gates: +5.67 ohm at worst (ff_cold, 2.05 GHz), and +7.46 ohm at tt, in .ci/run on a clean clone of commit 4ab43b7 (the stack is the only cell that this bench reads), against -4.38 ohm at ff_cold and -2.27 ohm at tt before the change.
+The trap's capacitors meet at a common node that goes to vss through 1 kohm. In differential mode that node is a virtual ground and the trap works as drawn, while in common mode the trap opens and the degeneration stays inductive. Between the trap and the band the degeneration is capacitive, which gives the core a negative input resistance there, about -4.4 ohm at 1.93 GHz at ff_cold before this design was changed; the gate coil's loss hid it at the pin. The LNA carries 0.14 pF cross-coupled gate-to-drain capacitors that cancel most of its Cgd, 0.05 pF across each source coil, which raises the coil's in-band reactance by about 7% and restores the match's real part, and 4.2 kohm across its gates. The stab bench reads the core's own input impedance at its gate nodes, inside the gate coils, over every drive of the two gates from 0.5 to 3 GHz: +5.67 ohm at worst (ff_cold, 2.05 GHz), and +7.46 ohm at tt, in .ci/run on a clean clone of commit 4ab43b7 (the stack is the only cell that this bench reads), against -4.38 ohm at ff_cold and -2.27 ohm at tt before the change. Above that range the core's input resistance at its gate nodes is negative, so a pad or package network that resonates at several times the band would meet a negative resistance that the stab row does not read.
 
 The LO buffer draws 1.93 mA at tt from a 1:95 tail mirror of the bias cell's 20 uA, with 326 ohm loads and its input common mode at 0.80 vdd, so that the tail stays saturated at 1.08 V. It gives 0.57 to 0.63 V per side and a 118 to 135 ps rise into the quad and the divider over the four corners (lo_buffer_tran, schematic, on the extracted stack and the schematic divider and bias cell, working tree after commit 3ae574c). Lower loads would save more power, but the quad's IF gain at ss_hot follows the swing, and 297 ohm cost 0.1 to 0.16 dB of noise figure there.
 

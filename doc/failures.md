@@ -468,3 +468,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the iip3 and model benches stopped at ss_cold and ss_hot with a third-order slope of 2.16 and 2.06 in the baseband block bench, so iip3 and model_cg were not measured and the bias-ratio fault could not be judged (.ci/run on a clean clone of commit 085ae18).
 - Cause: the amplifier's products lie 60 to 90 dB under its tones, near the integration's floor, and on the extraction the lowest level's product sits above the cubic line.
 - Fix: the same single-level bound as the IF mixers where the slope check fails (bb_from_slopes = 0); iip3 reads -17.69 and -16.93 dBm, and the bias-ratio fault takes ss_cold to -21.93 dBm (signoff sim by hand, before the commit that carries this note).
+
+## Documents that said more than the runs held
+- Failed: the README and the datasheet marked cg, irr, iq_phase and iq_gain as met at every corner and said that every row was met, though those figures come from the receiver with div2's schematic and the drawn divider gives no LO2 at ss_cold and ss_hot. They said that the supply coming up with en high runs the same start-up, though only the startup bench's 1 us ramp was simulated, and an en tied to a supply ramping over about 100 us leaves the outputs unsettled well past 2 us. They gave the start-up figure without the reference's ramp, and the stab row without its frequency range, though the core's input resistance turns negative above the 0.5 to 3 GHz that the bench reads.
+- Cause: each statement was written from the conditions of one bench, the receiver's configuration with div2's schematic, and not narrowed to them.
+- Fix: the rows' notes in doc/rows.tcl print those conditions beside cg, irr, iq_phase, iq_gain, startup and stab in both generated tables; the README, the datasheet's template and signoff/pending name the drawn divider's failing rows, the 1 us ramp with the reference ramping beside it, the 0.5 to 3 GHz range, and tell you to raise en after the supply has settled.
