@@ -473,3 +473,8 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Failed: the README and the datasheet marked cg, irr, iq_phase and iq_gain as met at every corner and said that every row was met, though those figures come from the receiver with div2's schematic and the drawn divider gives no LO2 at ss_cold and ss_hot. They said that the supply coming up with en high runs the same start-up, though only the startup bench's 1 us ramp was simulated, and an en tied to a supply ramping over about 100 us leaves the outputs unsettled well past 2 us. They gave the start-up figure without the reference's ramp, and the stab row without its frequency range, though the core's input resistance turns negative above the 0.5 to 3 GHz that the bench reads.
 - Cause: each statement was written from the conditions of one bench, the receiver's configuration with div2's schematic, and not narrowed to them.
 - Fix: the rows' notes in doc/rows.tcl print those conditions beside cg, irr, iq_phase, iq_gain, startup and stab in both generated tables; the README, the datasheet's template and signoff/pending name the drawn divider's failing rows, the 1 us ramp with the reference ramping beside it, the 0.5 to 3 GHz range, and tell you to raise en after the supply has settled.
+
+## Cell benches timed out beside the receiver
+- Failed: if_mixer's bench gave no value at three corners after its 5-minute time-out, so signoff/if_mixer.toml ended SIGNOFF FAIL, and div2's quad bench gave none at any corner after 10 minutes, hidden behind its pending row (.ci/run on a clean clone of commit 914bb15, 58.9 minutes in all). The same benches had passed in the CI run of commit 4ab43b7.
+- Cause: make signoff starts all seven configurations at once, each with as many jobs as cores, so a cell's run waits for a core behind the receiver's. Alone at tt the if_mixer bench takes 1.2 minutes and the quad bench 4.5, and the receiver's rx and startup benches ran to about two thirds of their time-outs in the same run.
+- Fix: the time-outs of if_mixer's and the quad bench, whose runs timed out there, are now 15 and 30 minutes, over six times their time alone, and those of bb_amp (10), lo_buffer (15), rx (30), startup (20), iip3 and model (45) are at least twice their longest run in that CI run. The time-outs only catch a hung simulation, and no limit moved.
