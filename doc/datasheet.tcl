@@ -78,12 +78,8 @@ proc results_table {rows figures} {
         }
         lassign [row_extremes $row [dict get $figures $name]] worst best met
         set status [expr {$met ? "met" : "missed"}]
-        set note [row_note $name]
-        if {$note ne ""} {
-            set note "; $note"
-        }
         append text [format "| %s | %s | %.4g %s | %s | %s | %s%s%s |\n" $name $label \
-            [lindex $worst 1] $unit [lindex $worst 0] [source_of $name] $kind $status $note]
+            [lindex $worst 1] $unit [lindex $worst 0] [source_of $name] $kind $status [row_note $name]]
     }
     return $text
 }

@@ -270,7 +270,8 @@ whose runs cover each case.
        lower on the same netlists. A resistor in
        series with the trap capacitors and heavier gate damping were tried
        and cost 0.3 to 0.45 dB of noise figure at ss_hot (doc/failures.md).
-     - ``stab`` at every corner, measured at the core's gate nodes
+     - ``stab`` at every corner, measured at the core's gate nodes from
+       0.5 to 3 GHz
    * - 20
      - The noise figure at slow transistors with best-case passives
        (ss_passive_bcs) read 6.60 dB on the landed receiver, stack

@@ -51,12 +51,8 @@ foreach row [read_rows {signoff/ferit.limits.toml signoff/ferit.toml}] {
     }
     lassign [row_extremes $row [dict get $figures $name]] worst best met
     set status [expr {$met ? "met" : "missed"}]
-    set note [row_note $name]
-    if {$note ne ""} {
-        set note "; $note"
-    }
     puts [format "| %s | %s %s | %.4g %s | %s | %.4g %s | %s%s, %s%s |" $name $label $unit \
-        [lindex $worst 1] $unit [lindex $worst 0] [lindex $best 1] $unit $kind $status [lindex $worst 2] $note]
+        [lindex $worst 1] $unit [lindex $worst 0] [lindex $best 1] $unit $kind $status [lindex $worst 2] [row_note $name]]
 }
 
 # Time each run from its command file to the end of its log

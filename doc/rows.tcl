@@ -51,17 +51,18 @@ proc row_extremes {row values} {
     return [list $worst $best $met]
 }
 
-# Words that a row's figure needs beside it wherever it is printed
+# Words that a row's figure needs beside it wherever it is printed, led by
+# their separator, or nothing
 proc row_note {name} {
     switch -- $name {
         cg - irr - iq_phase - iq_gain {
-            return "fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there"
+            return "; fails at ss_cold and ss_hot with the drawn div2, which gives no LO2 there"
         }
         startup {
-            return "after a 1 us ramp of vdd, en and the 10 uA reference together"
+            return "; after a 1 us ramp of vdd, en and the 10 uA reference together"
         }
         stab {
-            return "read over 0.5 to 3 GHz only"
+            return "; read over 0.5 to 3 GHz only"
         }
         default { return "" }
     }

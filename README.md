@@ -38,7 +38,7 @@ Figures from .ci/run on a clean clone of commit 4ab43b7 (2026-12-21). Every rece
 | pd | at most 10 uA | 2.014 uA | ff_cold temp=85 | 0.001013 uA | met, schematic |
 | wake | at most 2000 ns | 760.2 ns | ss_hot | 475.5 ns | met, schematic |
 
-Every row is met in this run by the receiver with div2's schematic. With the drawn divider in its place, cg, irr, iq_phase and iq_gain fail at ss_cold and ss_hot, because the drawn divider stops dividing there and gives the IF mixers no LO2 (the rx bench read -63.9 dB of conversion gain at ss_hot with div2 drawn, doc/failures.md, 'Drawn divider stalls at the slow corners'). signoff/ferit.toml ends SIGNOFF PASS with 17 of 17 rows met and both circuit faults caught, and the configurations of lna_mixer, lo_buffer, if_mixer, bb_amp and bias end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. signoff/div2.toml ends SIGNOFF OPEN: the divider is drawn, DRC-clean and LVS-matched, but its extraction stops dividing at the slow corners, so its row is listed in signoff/pending and the receiver still simulates its schematic. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. The circuit fault lo2_polarity, now patched into if_mixer's schematic and layout alike, is caught by cg_tt at -37.61 dB, and bb_amp_bias_ratio (the replica at sixteen fingers in bb_amp's schematic and layout) by iip3, which it takes to -21.93 dBm at ss_cold (-19.76 dBm at ss_hot). The stack's layout fault is caught by LVS.
+Every row is met in this run by the receiver with div2's schematic. With the drawn divider in its place, cg, irr, iq_phase and iq_gain fail at ss_cold and ss_hot, because the drawn divider stops dividing there and gives the IF mixers no LO2 (-63.9 dB of conversion gain in the rx bench at ss_hot with div2 extracted, on the working tree before commit f64e4bd, doc/failures.md, 'Drawn divider stalls at the slow corners'). signoff/ferit.toml ends SIGNOFF PASS with 17 of 17 rows met and both circuit faults caught, and the configurations of lna_mixer, lo_buffer, if_mixer, bb_amp and bias end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at every corner. signoff/div2.toml ends SIGNOFF OPEN: the divider is drawn, DRC-clean and LVS-matched, but its extraction stops dividing at the slow corners, so its row is listed in signoff/pending and the receiver still simulates its schematic. The stretch rows s11_stretch and nf_stretch are missed and gate nothing. The circuit fault lo2_polarity, now patched into if_mixer's schematic and layout alike, is caught by cg_tt at -37.61 dB, and bb_amp_bias_ratio (the replica at sixteen fingers in bb_amp's schematic and layout) by iip3, which it takes to -21.93 dBm at ss_cold (-19.76 dBm at ss_hot). The stack's layout fault is caught by LVS.
 
 With div2's schematic the I/Q rows are met: the worst of the 40 samples is 2.26 degrees and 0.310 dB, both at ss_cold, against 2.30 degrees and 0.449 dB in the CI run of commit 872aba4 with every block but the stack schematic. `make iq100` was not rerun on the drawn cells; on commit 90d1d24 (the netlists of 872aba4) it gave 1.068 degrees and 0.227 dB rms over 200 samples, 3.49 degrees and 0.604 dB worst, with 7 of the 200 samples over a limit, against the plan's 0.93 degree and 0.155 dB rms (doc/iq_mismatch.md). That spread is listed in signoff/pending (iq_budget).
 
@@ -124,14 +124,14 @@ Each leaf is an xschem schematic in cells/, with the reason for each size beside
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 10 uA bias reference, left on in power-down |
-| en | input | CMOS level: vdd receives, vss powers down. Raise it after the supply has settled. |
+| en | input | CMOS level: vdd receives, vss powers down. Raise it after the supply has settled, where the wake figure applies. |
 | rf_p, rf_n | input | RF, 100 ohm differential, through the gate inductors and bond wires |
 | lo_in_p, lo_in_n | input | LO1, 1.6 GHz, 0.6 V peak to peak per side open circuit from 50 ohm, AC-coupled |
 | out_ip, out_in, out_qp, out_qn | output | I and Q baseband, differential, for 10 kohm and 1 pF per side |
 
 With en low the receiver draws only leakage, with the LO running or idle: 0.048 uA at tt, and at most 2.01 uA at ff_cold and 85 C, over every corner at -20 and 85 C, with the LO running and the reference fed from its own source (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). Each block makes its own complement of en with one inverter. The bias cell pulls its pMOS mirror gates to vdd and its nMOS gate line to vss, so the reference current then flows to vss through that switch. lna_mixer pulls its replica to vss and opens the quad's gate divider at the top, which takes the quad's gates to vss. lo_buffer pulls its tail mirror to vss, opens its common-mode divider and holds its input pair's gates at vss, so the running LO no longer charges its tail. div2 stops its converter, opens its tails and common-mode path, holds its clock so that no edge reaches the latches, and holds every output low, so every IF switch is off. bb_amp pulls its replica, and through its bias resistors the pair's gates, to vdd, and its outputs rest at vss through the loads.
 
-After en rises, or after the supply comes up with en high over a ramp of about 1 us as in the startup bench, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 154 to 225 ns after a 1 us ramp of the supply, with en and the 10 uA reference ramping beside it, and wake 476 to 760 ns after en rises (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). The window is timed from en, not from the supply. With en tied to a supply that ramps over about 100 us, the window closes while the supply is still low, the coupling capacitors keep that low supply's bias, and the 23 us loop then has to settle them, so the outputs fail to settle within 2 us of the ramp's end. Raise en after the supply has settled, where the wake figure applies. Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
+After en rises, or after the supply comes up with en high over a ramp of about 1 us as in the startup bench, every block settles within a few hundred nanoseconds except the baseband coupling: each 9 pF capacitor sits between bb_amp's gate (1.6 Mohm to its replica) and the if_mixer's baseband node (1 Mohm to vb), a loop of about 23 us. bb_amp therefore holds both plates on their bias nodes through a window of about 1.2 us, timed by two RC delays from en (300 kohm with 1 pF and with 4 pF). For the first 0.2 us, pull-downs of about 100 uA take the gate plates and vb below their levels. Then the replica (40 uA, four of the pair's fingers) and vb's source follower bring both plates up, each from below, where its driver is strong, and the capacitors leave the window holding their bias voltages. Start-up takes 154 to 225 ns after a 1 us ramp of the supply, with en and the 10 uA reference ramping beside it, and wake 476 to 760 ns after en rises (.ci/run on a clean clone of commit 4ab43b7, div2 schematic, the other cells extracted). The window is timed from en, not from the supply. With en tied to a supply that ramps over about 100 us, the window closes while the supply is still low, the coupling capacitors keep that low supply's bias, and the 23 us loop then has to settle them, so the outputs fail to settle within 2 us of the ramp's end. Without the window the outputs reached their level only after 139.7 us at tt and 148.0 us at ss_cold (the startup bench on the circuits of commit db77127). A DC-coupled amplifier would need no window, but its switches then sit at the pMOS gate level near 0.6 V, and cg fell by 10 dB (doc/failures.md).
 
 ### Blocks
 

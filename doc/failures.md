@@ -455,7 +455,7 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 - Fix: shared centre columns, the tail row beside the converter and the dummy latches crossed, so that m/s and mb/sb mirror (16.3/18.0 and 26.5/26.0 fF, 0.18 dB at tt); stubs 0.15 um past the via and 0.4 um edge columns.
 
 ## Drawn divider stalls at the slow corners
-- Failed: the extracted div2 stops dividing at ss_cold and ss_hot (div2_quad 20.1 and 78.4 degrees, lock ratio 0.12 and 0), and the receiver with it drawn read -63.9 dB of conversion gain at ss_hot; the schematic reads 0.05 to 0.37 degrees (signoff run signoff/div2.toml and rx with div2 drawn, while it was drawn).
+- Failed: the extracted div2 stops dividing at ss_cold and ss_hot (div2_quad 20.1 and 78.4 degrees, lock ratio 0.12 and 0), and the receiver with it drawn read -63.9 dB of conversion gain at ss_hot; the schematic reads 0.05 to 0.37 degrees (signoff run signoff/div2.toml and rx with div2 extracted, on the working tree before commit f64e4bd).
 - Cause: the extraction puts about 12 fF on ckx/ckbx and about 20 fF on ap/an, which the schematic never carried, and the clock inverters MA1/MB1 then no longer flip the cross-coupled pair MC; removing either set of capacitors by hand restores toggling. Three layouts brought ckx from 15.5 to 11.8 fF and ap from 27.8 to 19.7 fF, and hand runs on the extraction still stalled at both slow corners, every one with a lock ratio near 0.12: MA1n/MB1n at twice and three times their width, both MA1 and MB1 inverters at twice, and the MC pair at half its width. A probe of the extraction at ss_hot shows the converter toggling (ap and an between 0.14 and 1.03 V) while ckx stays between 0.58 and 1.09 V and ckbx reaches only 0.57 V, so ck and ckb never move; that no clock-stage sizing moves the lock ratio leaves the cause not isolated.
 - Fix: none yet. The receiver keeps div2's schematic, and the divider's row stands in signoff/pending until the stall's cause is found.
 
@@ -472,9 +472,9 @@ Each entry says what failed and where it showed, the cause, and the fix. Every f
 ## Documents that said more than the runs held
 - Failed: the README and the datasheet marked cg, irr, iq_phase and iq_gain as met at every corner and said that every row was met, though those figures come from the receiver with div2's schematic and the drawn divider gives no LO2 at ss_cold and ss_hot. They said that the supply coming up with en high runs the same start-up, though only the startup bench's 1 us ramp was simulated, and an en tied to a supply ramping over about 100 us leaves the outputs unsettled well past 2 us. They gave the start-up figure without the reference's ramp, and the stab row without its frequency range, though the core's input resistance turns negative above the 0.5 to 3 GHz that the bench reads.
 - Cause: each statement was written from the conditions of one bench, the receiver's configuration with div2's schematic, and not narrowed to them.
-- Fix: the rows' notes in doc/rows.tcl print those conditions beside cg, irr, iq_phase, iq_gain, startup and stab in both generated tables; the README, the datasheet's template and signoff/pending name the drawn divider's failing rows, the 1 us ramp with the reference ramping beside it, the 0.5 to 3 GHz range, and tell you to raise en after the supply has settled.
+- Fix: doc/rows.tcl gives both generated tables a note beside cg, irr, iq_phase, iq_gain, startup and stab with those conditions. The README and signoff/pending name the drawn divider's failing rows, the README and the datasheet's template narrow start-up to the 1 us ramp, and both pin tables tell you to raise en after the supply has settled.
 
 ## Cell benches timed out beside the receiver
 - Failed: if_mixer's bench gave no value at three corners after its 5-minute time-out, so signoff/if_mixer.toml ended SIGNOFF FAIL, and div2's quad bench gave none at any corner after 10 minutes, hidden behind its pending row (.ci/run on a clean clone of commit 914bb15, 58.9 minutes in all). The same benches had passed in the CI run of commit 4ab43b7.
-- Cause: make signoff starts all seven configurations at once, each with as many jobs as cores, so a cell's run waits for a core behind the receiver's. Alone at tt the if_mixer bench takes 1.2 minutes and the quad bench 4.5, and the receiver's rx and startup benches ran to about two thirds of their time-outs in the same run.
+- Cause: make signoff starts all seven configurations at once, each with as many jobs as cores, so a cell's run waits for a core behind the receiver's. Alone at tt the if_mixer bench takes 1.2 minutes and the quad bench 4.5 (signoff sim on the same clone after the run, extracted), and the receiver's rx and startup benches ran to about two thirds of their time-outs in the same run.
 - Fix: the time-outs of if_mixer's and the quad bench, whose runs timed out there, are now 15 and 30 minutes, over six times their time alone, and those of bb_amp (10), lo_buffer (15), rx (30), startup (20), iip3 and model (45) are at least twice their longest run in that CI run. The time-outs only catch a hung simulation, and no limit moved.
